@@ -1,0 +1,58 @@
+system: whole circuit at -10 dBm from the started state, through the first burst
+.include benches/rf_source.inc
+.include benches/matching.inc
+.include circuits/ldu1.spice
+.include circuits/ldu2.spice
+.include circuits/gotjoule.spice
+
+xsource RFIN 0 rf_source p_dbm=-10
+xchip RFIN VRECT VSTORE VOUT 0 gotjoule
+
+* bench storage, started at 2.9 V
+cstore VSTORE 0 10p
+
+* MCU: 10 uA at 3 V, with its decoupling
+rmcu VOUT 0 300k
+cmcu VOUT 0 1p
+
+* Started state: reservoir and first half at 0 V (uic), storage at 2.9 V, and the pump's stage nodes on
+* the ramp from 1.0 V to 2.9 V that a stopped pump leaves.
+.ic v(VSTORE)=2.9
+.ic v(xchip.xpump.N1)=1.2375 v(xchip.xpump.N2)=1.475 v(xchip.xpump.N3)=1.7125 v(xchip.xpump.N4)=1.95
+.ic v(xchip.xpump.N5)=2.1875 v(xchip.xpump.N6)=2.425 v(xchip.xpump.N7)=2.6625
+
+.control
+set num_threads=1
+save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
+tran 28p 8u 0 28p uic
+
+* state flags, one sample each
+let enabled = v(xchip.EN) > 0.5*v(VRECT) and v(VRECT) > 0.5
+let closed = v(VSTORE) - v(xchip.SWN) > 0.5*v(VSTORE)
+let stopped = v(xchip.STOP) > 0.5*v(VSTORE)
+let never = 1
+
+* first enable, first closure, first reopening after it (never when absent)
+let t_enable = vecmin(time + never*(1 - enabled))
+let t_close = vecmin(time + never*(1 - closed))
+let t_open = vecmin(time + never*(closed or (time < t_close)))
+let ran_enable = t_enable < never
+let ran_close = t_close < never
+let ran_open = t_open < never
+
+* storage at the two switching instants
+let v_close = vecmax(v(VSTORE)*(time eq t_close)) + 99*(1 - ran_close)
+let v_open = vecmax(v(VSTORE)*(time eq t_open)) + 99*(1 - ran_open)
+
+* clock stop before the closure, and VOUT reaching VSTORE while closed
+let stops_before_close = vecmax(stopped and (time < t_close))
+let reached = vecmax(closed and (v(VSTORE) - v(VOUT) < 0.1))
+
+let burst_done = ran_enable and ran_close and reached and ran_open and (v_open ge 1.6) and (v_open le 1.8)
+let t_close_us = t_close*1e6 - 1e6*99*(1 - ran_close)
+let t_enable_us = t_enable*1e6
+let v_rect_max = vecmax(v(VRECT))
+print v_close v_open stops_before_close burst_done t_close_us t_enable_us v_rect_max
+wrdata system.txt v(VRECT) v(xchip.EN) v(VSTORE) v(VOUT)
+.endc
+.end
