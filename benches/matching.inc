@@ -1,3 +1,3 @@
-* Series matching inductor. Placeholder estimate that resonates 370 fF at 868 MHz, not yet written
-* by the tuning run.
-.param l_match=90.9n
+* Written by python3 -m harvest.tune on the rect_core schematic at tt, 27 C, -14 dBm, VRECT 1.2 V,
+* for the most DC current into VRECT.
+.param l_match=90.92n

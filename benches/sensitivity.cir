@@ -2,6 +2,7 @@
 * The idle blocks load VRECT as they do in the product. p_dbm and v_start come from the search.
 .include benches/rf_source.inc
 .include benches/matching.inc
+.include benches/en_replica.inc
 .include circuits/ldu1.spice
 
 xsource RFIN 0 rf_source p_dbm={p_dbm}
@@ -10,13 +11,16 @@ xreservoir vrect 0 reservoir
 
 * first-half load, with EN driving a replica of the VCO's enable input
 xldu1 vrect EN IBIAS 0 ldu1
-xreplica_p EN_B EN vrect vrect sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreplica_n EN_B EN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xreplica vrect EN 0 en_replica
 
 * VCO with its enable tied low, and the stopped pump into an empty storage
 xvco vrect 0 0 IBIAS CK CKB 0 vco
 xpump vrect CK CKB VSTORE 0 pump
 cstore VSTORE 0 10p
 
+* The core's stage nodes start on their equal steps under the reservoir. From 0 V with the reservoir
+* already held up, the boosted stages can settle in a collapsed state that a natural start never meets.
 .ic v(vrect)={v_start}
+.ic v(xcore.D1)={v_start/3} v(xcore.D2)={2*v_start/3} v(xcore.D4)={4*v_start/3}
+.ic v(xcore.A1)={v_start/6} v(xcore.A2)={v_start/2} v(xcore.A3)={5*v_start/6} v(xcore.A4)={7*v_start/6}
 .save v(vrect)

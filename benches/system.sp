@@ -15,38 +15,39 @@ cstore VSTORE 0 10p
 rmcu VOUT 0 300k
 cmcu VOUT 0 1p
 
-* Started state: reservoir and first half at 0 V (uic), storage at 2.9 V, and the pump's stage nodes on
-* the ramp from 1.0 V to 2.9 V that a stopped pump leaves.
-.ic v(VSTORE)=2.9
+* Started state: reservoir and first half at 0 V, storage at 2.9 V, and the pump's stage nodes on the
+* ramp from 1.0 V to 2.9 V that a stopped pump leaves. The operating point under these conditions gives
+* LDU2 its settled state at 2.9 V, because the storage has powered it all along.
+.ic v(VRECT)=0 v(VSTORE)=2.9
 .ic v(xchip.xpump.N1)=1.2375 v(xchip.xpump.N2)=1.475 v(xchip.xpump.N3)=1.7125 v(xchip.xpump.N4)=1.95
 .ic v(xchip.xpump.N5)=2.1875 v(xchip.xpump.N6)=2.425 v(xchip.xpump.N7)=2.6625
 
 .control
 set num_threads=1
 save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
-tran 28p 8u 0 28p uic
+tran 28p 8u 0 28p
 
 * state flags, one sample each
-let enabled = v(xchip.EN) > 0.5*v(VRECT) and v(VRECT) > 0.5
-let closed = v(VSTORE) - v(xchip.SWN) > 0.5*v(VSTORE)
-let stopped = v(xchip.STOP) > 0.5*v(VSTORE)
+let enabled = (v(xchip.EN) gt 0.5*v(VRECT)) and (v(VRECT) gt 0.5)
+let closed = (v(VSTORE) - v(xchip.SWN)) gt 0.5*v(VSTORE)
+let stopped = v(xchip.STOP) gt 0.5*v(VSTORE)
 let never = 1
 
 * first enable, first closure, first reopening after it (never when absent)
 let t_enable = vecmin(time + never*(1 - enabled))
 let t_close = vecmin(time + never*(1 - closed))
-let t_open = vecmin(time + never*(closed or (time < t_close)))
-let ran_enable = t_enable < never
-let ran_close = t_close < never
-let ran_open = t_open < never
+let t_open = vecmin(time + never*(closed or (time lt t_close)))
+let ran_enable = t_enable lt never
+let ran_close = t_close lt never
+let ran_open = t_open lt never
 
 * storage at the two switching instants
 let v_close = vecmax(v(VSTORE)*(time eq t_close)) + 99*(1 - ran_close)
 let v_open = vecmax(v(VSTORE)*(time eq t_open)) + 99*(1 - ran_open)
 
 * clock stop before the closure, and VOUT reaching VSTORE while closed
-let stops_before_close = vecmax(stopped and (time < t_close))
-let reached = vecmax(closed and (v(VSTORE) - v(VOUT) < 0.1))
+let stops_before_close = vecmax(stopped and (time lt t_close))
+let reached = vecmax(closed and ((v(VSTORE) - v(VOUT)) lt 0.1))
 
 let burst_done = ran_enable and ran_close and reached and ran_open and (v_open ge 1.6) and (v_open le 1.8)
 let t_close_us = t_close*1e6 - 1e6*99*(1 - ran_close)

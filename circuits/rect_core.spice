@@ -1,0 +1,78 @@
+* rect_core: three-stage I-VTC Greinacher rectifier, gate stage and shunt clamp
+.subckt rect_core RFIN VRECT VSS
+
+* Every rectifying gate is taken from the same-phase node one stage up (Reinisch thesis, section 2.4.4.2),
+* so each device sees one stage step of boost. Stage widths rise towards VRECT because the upper stages
+* carry more body effect, and a weak top stage lets its own step and boost collapse together.
+
+* stage 1
+* 1 pF coupling, over ten times the stage node parasitics
+XC1 A1 RFIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* gate from D1
+XV1 VSS D1 A1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gate from A2
+XH1 A1 A2 D1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XS1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* stage 2
+XC2 A2 RFIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XV2 D1 D2 A2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH2 A2 A3 D2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The DC capacitors are stacked, stage on stage, so a fast move of VRECT divides into equal steps.
+XS2 D2 D1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* stage 3
+XC3 A3 RFIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 8 um against the body effect at 0.8 to 1.2 V source bias
+XV3 D2 VRECT A3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XH3 A3 A4 VRECT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS3 VRECT D2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* gate stage, A4 and D4 feed gates only
+* 0.45 pF, half of a main stage, for a full swing on A4
+XC4 A4 RFIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XV4 VRECT D4 A4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH4 A4 A4 D4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* D4 rides on VRECT, so the step is kept while VRECT moves
+XS4 D4 VRECT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Step load: an lvt pfet diode in its own n-well at D4, so the gate stage step stops near one
+* threshold and follows the corner. Unloaded, D4 creeps up for microseconds and over-boosts XH3.
+XL4 VRECT VRECT D4 D4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A diode from VRECT holds A4 up while D4 is still low, because XV4 alone can't bootstrap at high
+* source bias. Its width is input capacitance that we need anyway.
+XT4 VRECT VRECT A4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input capacitance
+* 0.22 pF brings the input to about 370 fF for the match, with the devices and bottom plates
+XCIN RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+
+* clamp sense chain, two junctions
+* long pfet for a high, well-controlled drop at a few nA
+XP1 S S VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNM S S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* current comparator and driver
+* ten times the chain current against the pull-up, short L so S stays fast
+XND X S VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* weakest pull-up the kit allows, sets the trip current
+XPU X VSS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* keeps X at VRECT while VRECT rises fast from zero
+XCX X VRECT sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XPI G X VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNI G X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* About 400 uA at full gate. A wider shunt dumps the reservoir faster than the chain can
+* release it, and VRECT then cycles by almost a volt.
+XNS VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads
+* RF routing 20 fF plus the coupling capacitors' bottom plates at 0.04 fF/um2
+CWR RFIN VSS 87f
+CWA1 A1 VSS 3f
+CWA2 A2 VSS 3f
+CWA3 A3 VSS 3f
+CWA4 A4 VSS 3f
+* bottom plates of the stacked DC capacitors
+CWD1 D1 VSS 19f
+CWD2 D2 VSS 19f
+CWD4 D4 VSS 3f
+.ends rect_core
