@@ -13,14 +13,15 @@ xreservoir vrect 0 reservoir
 xldu1 vrect EN IBIAS 0 ldu1
 xreplica vrect EN 0 en_replica
 
-* VCO with its enable tied low, and the stopped pump into an empty storage
+* VCO with its enable tied low, and the stopped pump into the storage at 2.9 V
 xvco vrect 0 0 IBIAS CK CKB 0 vco
 xpump vrect CK CKB VSTORE 0 pump
 cstore VSTORE 0 10p
 
-* The core's stage nodes start on their equal steps under the reservoir. From 0 V with the reservoir
-* already held up, the boosted stages can settle in a collapsed state that a natural start never meets.
-.ic v(vrect)={v_start}
+* The run starts from the operating point with these nodes held. The core's stage nodes sit on their
+* equal steps under the reservoir, because from 0 V with the reservoir already held up the boosted stages
+* can settle in a collapsed state that a natural start never meets.
+.ic v(vrect)={v_start} v(VSTORE)=2.9
 .ic v(xcore.D1)={v_start/3} v(xcore.D2)={2*v_start/3} v(xcore.D4)={4*v_start/3}
 .ic v(xcore.A1)={v_start/6} v(xcore.A2)={v_start/2} v(xcore.A3)={5*v_start/6} v(xcore.A4)={7*v_start/6}
 .save v(vrect)

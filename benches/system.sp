@@ -25,7 +25,7 @@ cmcu VOUT 0 1p
 .control
 set num_threads=1
 save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
-tran 28p 8u 0 28p
+tran 28p 14u 0 28p
 
 * state flags, one sample each
 let enabled = (v(xchip.EN) gt 0.5*v(VRECT)) and (v(VRECT) gt 0.5)

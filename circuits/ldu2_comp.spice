@@ -10,7 +10,9 @@ XM4 FIRST LOAD VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 
 * tail, 10 nA idle and about 0.2 uA boosted
 XT1 TAIL BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ copy of the reference diode
 XT2 TAIL BIASN BOOSTED VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ about 20 x XT1, light on BIASN
-XT4 TAIL BIASN EXTRA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=3 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 30 nA more with EXTRA at VSS, none with EXTRA at BIASN
+XT4_1 TAIL BIASN EXTRA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 30 nA more with EXTRA at VSS, none with EXTRA at BIASN
+XT4_2 TAIL BIASN EXTRA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XT4_3 TAIL BIASN EXTRA VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XT3 BOOSTED BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ switch
 
 * second stage, draws its sink current only while TAP is above REF
@@ -30,10 +32,16 @@ XH2 HOLD BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 ad=0.3 as=0.3 pd=2
 * otherwise draw tens of microamps, sag a weakly driven VSTORE and hold the comparator at its threshold.
 XB1 INVERTED SECOND VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ minimum width
 XB2 INVERTED SECOND LIMIT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ minimum width
-XB5 LIMIT1 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 4 x XT1, 40 nA
+XB5_1 LIMIT1 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 4 x XT1, 40 nA
+XB5_2 LIMIT1 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB5_3 LIMIT1 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB5_4 LIMIT1 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XB3 OUT INVERTED VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ minimum
 XB4 OUT INVERTED LIMIT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ minimum
-XB6 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 4 x XT1, 40 nA
+XB6_1 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 4 x XT1, 40 nA
+XB6_2 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB6_3 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
+XB6_4 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * wire loads (estimate)
 CW1 FIRST VSS 2f

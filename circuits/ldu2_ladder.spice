@@ -7,8 +7,8 @@
 XR1 RISE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=4975 $ 0.3669 of the ladder, stop tap
 XR2 FALL RISE VSS sky130_fd_pr__res_xhigh_po_0p35 l=25 $ to 0.3687, stop release tap
 XR3 TCLOSE FALL VSS sky130_fd_pr__res_xhigh_po_0p35 l=437 $ to 0.4009, close tap
-XR4 TOPEN TCLOSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=2926 $ to 0.6167, open tap
-XR5 VSTORE TOPEN VSS sky130_fd_pr__res_xhigh_po_0p35 l=5197 $ 30 nA at 3.0 V
+XR4 TOPEN TCLOSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=3743 $ to 0.6770, open tap
+XR5 VSTORE TOPEN VSS sky130_fd_pr__res_xhigh_po_0p35 l=4380 $ 30 nA at 3.0 V
 
 * compensation
 * Each tap gets a capacitive divider in its own ratio, with the poly parasitic (0.106 fF/um2, half at
@@ -20,7 +20,7 @@ XC3 VSTORE FALL sky130_fd_pr__cap_mim_m3_1 w=10.52 l=10.52 $ 221 fF
 XC4 FALL VSS sky130_fd_pr__cap_mim_m3_1 w=13.48 l=13.48 $ 364 fF
 XC5 VSTORE TCLOSE sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97 $ 241 fF
 XC6 TCLOSE VSS sky130_fd_pr__cap_mim_m3_1 w=12.23 l=12.23 $ 299 fF, 52 fF of poly counted
-XC7 VSTORE TOPEN sky130_fd_pr__cap_mim_m3_1 w=17.56 l=17.56 $ 617 fF
+XC7 VSTORE TOPEN sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85 $ 788 fF
 XC8 TOPEN VSS sky130_fd_pr__cap_mim_m3_1 w=11.15 l=11.15 $ 249 fF, 127 fF of poly counted
 
 * stop hysteresis

@@ -19,10 +19,16 @@ XR1 SOURCE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1585 $ 11.7 Mohm, 117 mV at
 * of the 20 Mohm source nodes, which balances the REF error of rising and falling VSTORE ramps.
 XD3 VSTORE S3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=678 $ 5 Mohm at four times the current
 XCS S3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.32 l=6.32 $ 80 fF, tuned on the fast ramps
-XP3 REF PG S3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 m=4 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 4 x XP1
+XP3_1 REF PG S3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ 4 x XP1
+XP3_2 REF PG S3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XP3_3 REF PG S3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
+XP3_4 REF PG S3 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XR2 REF DROP VSS sky130_fd_pr__res_xhigh_po_0p35 l=2600 $ 1.64 x R1 at 4 x current
 XCR REF VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, four times the REF node
-XN3 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 4 x XN1, same Vgs
+XN3_1 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 4 x XN1, same Vgs
+XN3_2 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XN3_3 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
+XN3_4 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
 * start-up and ready
 * Two checks must both pass before ready. KICK is charged by a copy of the nfet current and held low
@@ -32,12 +38,14 @@ XN3 DROP DROP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 m=4 ad=2.4 as=2.4 pd=
 * starts from its DC state and REF settles from above.
 XS6 COPY BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ half of XN1
 XS7 COPY COPY VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ diode
-XS8 KICK COPY VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 m=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ about 10 nA into KICK, a fast edge
+XS8_1 KICK COPY VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ about 10 nA into KICK, a fast edge
+XS8_2 KICK COPY VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 XS3 KICK VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ leakage pull-down, holds KICK low at DC
 XCK KICK VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF swamps the gate coupling of XS8
 XD4 VSTORE S4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2712 $ 20 Mohm
 XS2 RUNB PG S4 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ copy of the pfet current
-XS9 RUNB BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 m=2 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ twice the nfet current
+XS9_1 RUNB BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ twice the nfet current
+XS9_2 RUNB BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 XS5 PG NRDY SINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.25 as=0.25 pd=2 ps=2 $ switch, XRK sets the current
 XRK SINK VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=2712 $ 20 Mohm, about 100 nA out of the PG capacitance
 XS4 REF READY VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.25 as=0.25 pd=2 ps=2 $ R2 limits it to about 100 nA

@@ -1,7 +1,7 @@
 """Sensitivity search: the least available power at which the reservoir rises from 1.2 V.
 
-Each probe simulates the probe circuit for a fixed number of RF cycles, starting with the reservoir at
-1.2 V, and asks whether the per-cycle mean of VRECT rises over the last 100 cycles. A bisection over the
+Each probe simulates the probe circuit for a fixed number of RF cycles from its operating point with the
+reservoir held at 1.2 V by an initial condition, and asks whether the per-cycle mean of VRECT rises over the last 100 cycles. A bisection over the
 source power then finds the least power that still charges the reservoir, to 0.25 dB.
 """
 
@@ -39,7 +39,7 @@ def probe_deck(circuit, header, netlist, p_dbm, cycles, v_start, waveform):
         f".include {circuit}",
         ".control",
         "set num_threads=1",
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g} uic",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         f"wrdata {waveform} v(vrect)",
         ".endc",
         ".end",

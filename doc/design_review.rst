@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan.
+They worked concrete cases through it by hand and reported faults with a failing case each. A second review of
+the same plan added two cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
+the circuit, and the bench or run that covers it. Status is as of the schematic runs named in the last
+column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - A divider of diode-connected devices settles in milliseconds, so at 1 V/us the on tap lags, EN comes
+       late and the off tap misses a 1 us dip.
+     - high
+     - Compensated divider: res_xhigh_po ladder at about 40 nA, MIM capacitors across the sections in the
+       tap ratios (``ldu1_div``).
+     - ``ldu1_levels`` fast ramps (1 V/us up, 0.3 V/us down) and ``tap_lag_mv``. The taps follow within
+       6.2 mV at tt, but the fast levels differ from the slow ones by more than 20 mV (comparator delay).
+       Open.
+   * - R2
+     - At -14 dBm with EN high the pump pulls the reservoir down at up to 0.4 V/us, and a slow off path lets
+       VRECT sag below what the pump needs.
+     - high
+     - The off comparator's tail is boosted while EN is high (``ldu1_comp`` BOOST).
+     - Recorded run at -14 dBm in discontinuous mode (storage from 0 V and 2.9 V, tt, ss_cold, ff_hot).
+       Not run yet.
+   * - R3
+     - A stack of three thin-oxide diodes and a shunt gate moves about 0.6 V over the corners, more than the
+       window between leakage at 1.2 V (ff_hot) and full current at 1.75 V (ss_cold).
+     - high
+     - Two junctions of higher drop (a long pfet and an nfet diode) ahead of a current comparator and a
+       shunt nfet (``rect_core``).
+     - ``clamp`` at every corner and ``clamp_dc`` at five corners: 1.55 to 1.74 V at -5 dBm, 94 nA at
+       1.2 V ff_hot. Met.
+   * - R4
+     - LDU2's ladder lags 1 to 2 us at the bench storage's slew, so the switch closes past 3.25 V and reopens
+       only by brown-out. STOP can assert before the reference is ready.
+     - high
+     - MIM compensation of the ladder, boosted open comparator while the switch is closed, STOP and the
+       latch held safe until the reference is ready.
+     - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. Fast levels within 0.19 V of the slow
+       ones at tt, against the 0.1 V budget. Open.
+   * - R5
+     - The model's time to closure integrates static tables and misses the latencies, an error of 50% or
+       more.
+     - high
+     - One started state for the model and the transistors. The model carries each latency.
+     - The model's agreement goal. The model is not built yet.
+   * - R6
+     - At the PCE point the core's input resistance falls to 1.6 to 3.7 kohm, far from the match, and only
+       a third of the power reaches the core.
+     - high
+     - About 370 fF of core input capacitance.
+     - ``pce`` prints ``transfer_pct`` at every corner: 63 to 68%. PCE 17.7 to 19.9%. Met.
+   * - R7
+     - Idle and sensitivity hold VRECT above the on-level while a source holds EN low, so a set latch drives
+       tens of microamps into the source.
+     - medium
+     - EN is cut at the VCO input, which is tied low, and LDU1 drives a replica of that input
+       (``benches/en_replica.inc``).
+     - ``idle`` in both latch states (180 nW reset, 315 nW set at tt) and the sensitivity probe. Met.
+   * - R8
+     - The third stage's gates come from an unloaded stage whose step is too large, and the boosts approach
+       the threshold at ff_hot.
+     - medium
+     - The gate stage is loaded by an lvt pfet diode in its own n-well. The boosts are kept below the
+       threshold.
+     - ``rect_boost`` at ss_cold and ff_hot: smallest margin 48 mV (ff_hot). Met.
+   * - R9
+     - At -14 dBm an eight-stage pump takes nine times its output from VRECT, so LDU2's quiescent current
+       decides whether the storage rises at all.
+     - medium
+     - LDU2 at 150 nA with the switch open, boost only while closed.
+     - ``ldu2_levels`` idle current 96 to 171 nA (ff_hot over budget). The -14 dBm model run is not built
+       yet. Open.
+   * - S1
+     - At -5 dBm the clock restarts after STOP with a 1.75 V swing, so a reversed thin-oxide pump device
+       sees about 3.1 V.
+     - high
+     - The clock drivers run from a native-follower rail, so CK and CKB swing about 1.3 V at any VRECT.
+     - ``pump_stress`` with STOP released at VRECT 1.75 V, own row ``pump_thin_oxide_stress`` (at most
+       1.95 V): 1.80 V at tt, ss_cold and ff_hot. Met.
+   * - S2
+     - A capacitor-coupled start-up works at the benches' 27,000 V/s but not at the product's 6 V/s, so LDU2
+       can stay off with the switch open and STOP low while the pump runs on.
+     - high
+     - LDU2's reference starts at DC, with a ready check that compares the pfet current with twice the nfet
+       current.
+     - Quasi-static ramp (0 to 3.4 V in 100 ms) in ``ldu2_startup``, own rows ``ldu2_static_close``,
+       ``ldu2_static_stop`` and ``ldu2_static_close_level``: closes and stops at all five corners, closing
+       at 2.90 to 3.04 V. Met.
