@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 
 # Whole circuit at typical
 typ:
-	$(SIM) system --corner tt --schematic
+	$(SIM) system --corner tt --schematic --samples 0
 	$(PYTHON) -m harvest.plot build/signoff/gotjoule.sim.system/spec/system/tt/system.txt build/system_tt.png
 
 # Unit tests, then every configuration whole, then the open items
@@ -35,7 +35,7 @@ signoff:
 
 # Recorded sweeps, outside CI
 corners:
-	for corner in $(CORNERS); do $(SIM) system --corner $$corner --schematic || exit 1; done
+	for corner in $(CORNERS); do $(SIM) system --corner $$corner --schematic --samples 0 || exit 1; done
 
 mc:
 	$(SIM) ldu1_levels --corner tt --samples 30 --schematic
@@ -43,6 +43,12 @@ mc:
 
 matching:
 	$(PYTHON) -m harvest.tune
+
+RECORDS := signoff sim benches/records.toml
+records:
+	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
+	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --schematic --samples 0 || exit 1; done
+	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --schematic --samples 0 || exit 1; done
 
 layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
