@@ -44,3 +44,129 @@ Clamp trip point spread with temperature
 Clamp latched at start-up
    A regular-threshold pull-up in the comparator latched the shunt on during start-up, with VRECT stuck
    between 0.4 and 0.9 V. The pull-up is an lvt pfet.
+
+LDU1
+----
+
+Divider lag
+   With a MIM on every unit node of the ladder, the poly-to-substrate parasitics added up along the ladder
+   and the taps lagged 80 mV at 1 V/us. Only the two taps now carry capacitors, in the section ratios,
+   with the top one about 12% larger to offset the tap parasitics. The taps follow within 5 to 7 mV.
+
+MOS resistor in the reference
+   A self-cascode beta multiplier with a weak-inversion MOS resistor changed its current sevenfold between
+   neighbouring sizes and ran away at L 1.5 um. The core uses a poly resistor instead.
+
+Start-up kick leaked into the core
+   The kick device, cleared by a mirror of the core, leaked into the core, so VREF drifted for tens of us
+   and hid the real core current. The kick is now an svt device cleared by a device gated from VREF.
+
+Boost switching disturbed VREF
+   Switching the comparator tails on a shared NBIAS kicked the core. Each comparator now makes its own bias
+   diode from a copy of PBIAS.
+
+Slow bias nodes
+   Large mirror gates and a weak diode delayed VREF by several us, and the VCO's BP node delayed its start
+   by 2 us. The VCO now uses a 4x bias diode, small mirrors and a 130 fF kick from EN. In LDU1 this is only
+   partly fixed, and the reference still settles from above for about 9 us after a fast ramp (see the
+   pending list).
+
+Spurious EN at low VRECT
+   On slow ramps the latch set while VRECT was below the devices' thresholds. lvt pull-downs on Q hold it
+   low there.
+
+Measure named after a node
+   A ``.meas`` result named like a node (nrdy) shadowed ``v(nrdy)`` and made later measures fail. No
+   measure is named after a node.
+
+VCO and pump
+------------
+
+Native rail gate too slow
+   A 0.5 pF capacitor on the rail follower's gate, fed by a few tens of nA, took about 50 us to charge. A
+   smaller capacitor and a kick from EN bring it up at once.
+
+Ring and clock drivers at ss_cold
+   The svt inverters, not the starving mirrors, set the ring delay at ss_cold, and svt clock drivers let CK
+   collapse. Both are lvt devices now.
+
+Thin-oxide stress in the pump
+   With the clock swinging the full VRECT of 1.75 V, a reversed pump device saw 2.7 V. The drivers now run
+   from a native-follower rail, so CK and CKB swing about 1.3 V and the largest device voltage is 1.80 V.
+
+LDU2 and output switch
+----------------------
+
+Multiplier ignored
+   ``mult=8`` on a kit nfet was taken as 1, so the PTAT step was 12 mV and REF was 0.7 V. Parallel devices
+   are repeated instances.
+
+Comment after a device line
+   A size reason written after a device as ``* ...`` was read as part of the netlist by signoff. Size
+   reasons on a device line use ``$``.
+
+Reference from below
+   A kick into BIASN let REF approach from below, so the close comparator could fire during the 2.7 V hold.
+   REF is now held up until ready and settles from above.
+
+Start-up kick too strong
+   The first kick drew several uA for about 12 us, around 70 pC against the 29 pC in a 10 pF store. The
+   kick now runs through 20 Mohm of poly and the pfets are degenerated.
+
+Levels read inside the closing sag
+   The first level readings were taken on VSTORE, which sags within one time step as the switch closes,
+   so the ladder was set from 2.997 V against a real 3.135 V. Levels are read on the source side.
+
+False operating point of the poly ladder
+   res_xhigh_po gave a solution of about 27 kV in a second ``tran`` without ``uic`` and at a sharp corner
+   of the source. The quasi-static run uses ``uic`` and ends on the ramp.
+
+Comparator buffer at mid-rail
+   At DC a comparator buffer at mid-rail drew tens of uA, sagged VSTORE through the source resistance and
+   held STOP at about 1.3 V. The buffer pull-downs are starved to 40 nA and the comparators have hysteresis.
+
+Reference spread from mirrors
+   Weak-inversion pfet mirrors gave REF a sigma of 73 mV and v_close spread from 2.8 to 3.4 V. 0.2 V of
+   poly source degeneration brings the sigma to 18 mV.
+
+Ready from leakage
+   Ready could be raised by leakage-level current, giving a false closure and STOP at 1.7 V on the ss_cold
+   quasi-static ramp. A second check now compares the pfet current with twice the nfet current.
+
+Boost kicked REF
+   Switching the boost kicked REF by 100 mV and gave a false STOP right after closure at ss_cold. REF
+   carries 200 fF.
+
+REF followed the slew
+   Unequal time constants at the degeneration sources made REF follow the VSTORE slew (+18% at
+   +0.3 V/us). 80 fF on S3 matches them.
+
+Ready lost on a fast fall
+   A -1 V/us fall upset the ready comparison, reset the latch and opened the switch at 2.17 V. Ready is
+   latched and is reset only by the zero-current detector.
+
+Close comparator too slow
+   At 10 nA the close comparator closed at 3.5 V on the fast ramp. It runs at 40 nA, and the fast close
+   level is still 0.19 V above the slow one at tt.
+
+Open level too high in the whole circuit
+   In the first whole-circuit run at tt the switch reopened at 1.866 V, above the 1.6 to 1.8 V window,
+   because the open tap sat at 0.617 of the ladder. The tap moved to 0.677 (static open level 1.668 V,
+   1.680 V in the whole circuit).
+
+Whole circuit
+-------------
+
+Comparison operators in ngspice's control language
+   ``>`` and ``<`` in a ``let`` are output redirections in ngspice's control language, so the first
+   whole-circuit run lost its figures after 13 CPU minutes. The bench uses ``gt`` and ``lt``.
+
+LDU2 not ready at the started state
+   Starting every node but the storage at 0 V left LDU2 5 to 8.5 us to become ready while the pump ran on
+   past the closing level. The started state now comes from the operating point with the storage held at
+   2.9 V, which is LDU2's settled state, since the storage has powered it all along.
+
+Sensitivity probe emptied the reservoir
+   The first probes started every node but VRECT at 0 V, so the pump's diodes and the LDU1 start-up drew
+   about 9 pC from the reservoir in the first 170 ns and the search found -8.7 dBm at ss_cold. The probe
+   now starts from the operating point with the reservoir, the core's stage nodes and the storage held.
