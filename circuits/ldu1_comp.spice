@@ -8,7 +8,7 @@ XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2 ad=0.49 as=0.49 pd
 
 * local bias diode
 * Each comparator makes its own NBIAS from a PBIAS copy, so the boost switch kicks this node and not the core.
-XMBP NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 x reference
+XMBP NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 x reference, small gate on PBIAS
 XMBN NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * boosted tail while BOOST is high
