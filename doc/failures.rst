@@ -67,9 +67,23 @@ Boost switching disturbed VREF
 
 Slow bias nodes
    Large mirror gates and a weak diode delayed VREF by several us, and the VCO's BP node delayed its start
-   by 2 us. The VCO now uses a 4x bias diode, small mirrors and a 130 fF kick from EN. In LDU1 this is only
-   partly fixed, and the reference still settles from above for about 9 us after a fast ramp (see the
-   pending list).
+   by 2 us. The VCO now uses a 4x bias diode, small mirrors and a 130 fF kick from EN.
+
+Reference overshoot at start-up
+   On a 1 V/us ramp the kick drove the LDU1 core far past its operating point. VREF reached 1.17 V and then
+   decayed for about 20 us, set by 73 um2 of long gates on PBIAS at a 4.4 nA core and by the 22.5 Mohm PTAT
+   string, so EN came 9 us after the ramp. The core now runs at about 11 nA through 6.25 Mohm, every gate
+   on PBIAS is small and short, and the PTAT string is 10 Mohm. VREF is within 10 mV of its final value
+   3.3 us after VRECT passes 0.8 V at tt, against the 1 us budget.
+
+Off-level fell on fast falls
+   Once VREF was fast it followed a 0.3 V/us fall of VRECT, and the fast off-level dropped to 0.70 V. A
+   4 fF MIM from VRECT to the core's resistor node and 25 fF on VREF filter it. Twice that capacitance on
+   the resistor node let VREF come from below during the 1 us ramp at ff_hot, and EN asserted.
+
+Ready from leakage
+   The ready flag compared two mirror ratios, so leakage alone could report ready with the core off. NRDY
+   is now pulled low only through a device gated by VREF.
 
 Spurious EN at low VRECT
    On slow ramps the latch set while VRECT was below the devices' thresholds. lvt pull-downs on Q hold it
