@@ -32,12 +32,17 @@ XS3 VRECT D2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 0.45 pF, half of a main stage, for a full swing on A4
 XC4 A4 RFIN sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XV4 VRECT D4 A4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH4 A4 A4 D4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A4's peak detector is an lvt pfet diode in D4's n-well, free of body effect. An nfet here sat
+* 1.3 V above its body, so after a fast sag of VRECT it left A4 high, A4 over-boosted XH3 into
+* reverse conduction, and the core stalled for microseconds.
+XH4 D4 D4 A4 D4 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um, A4 follows a 1 V/us sag at ss_cold
 * D4 rides on VRECT, so the step is kept while VRECT moves
 XS4 D4 VRECT sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* Step load: an lvt pfet diode in its own n-well at D4, so the gate stage step stops near one
-* threshold and follows the corner. Unloaded, D4 creeps up for microseconds and over-boosts XH3.
-XL4 VRECT VRECT D4 D4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Step load: an lvt pfet diode in the same n-well, so the gate stage step stops near one threshold
+* and follows the corner. Unloaded, D4 creeps up for microseconds and over-boosts XH3. At L 1 um
+* it let the pfet peak detector hold D4 too high, which cost 4 to 7 points of PCE. Wider, it lets
+* the stage steps run apart at ff_hot.
+XL4 VRECT VRECT D4 D4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum size
 * A diode from VRECT holds A4 up while D4 is still low, because XV4 alone can't bootstrap at high
 * source bias. Its width is input capacitance that we need anyway.
 XT4 VRECT VRECT A4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,5 +79,6 @@ CWA4 A4 VSS 3f
 * bottom plates of the stacked DC capacitors
 CWD1 D1 VSS 19f
 CWD2 D2 VSS 19f
-CWD4 D4 VSS 3f
+* D4 also carries the gate stage's n-well
+CWD4 D4 VSS 8f
 .ends rect_core
