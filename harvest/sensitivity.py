@@ -1,8 +1,9 @@
 """Sensitivity search: the least available power at which the reservoir rises from 1.2 V.
 
 Each probe simulates the probe circuit for a fixed number of RF cycles from its operating point with the
-reservoir held at 1.2 V by an initial condition, and asks whether the per-cycle mean of VRECT rises over the last 100 cycles. A bisection over the
-source power then finds the least power that still charges the reservoir, to 0.25 dB.
+reservoir held at 1.2 V by an initial condition, and asks whether the mean of VRECT over the last 100 RF
+cycles has risen above 1.2 V. A bisection over the source power then finds the least power that still
+charges the reservoir, to 0.25 dB.
 """
 
 import argparse
@@ -13,7 +14,7 @@ from pathlib import Path
 
 from . import rf
 from .search import BracketError, least_rising_power
-from .waveform import WaveformError, read_wrdata, slope, cycle_means
+from .waveform import WaveformError, read_wrdata, rise
 
 SPICEINIT = """\
 set num_threads=1
@@ -48,7 +49,7 @@ def probe_deck(circuit, header, netlist, p_dbm, cycles, v_start, waveform):
 
 
 def run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout_s):
-    """Simulate one probe and return the slope of the last 100 cycle means, in volts per cycle."""
+    """Simulate one probe and return how far the mean of its last 100 cycles ends above v_start, in volts."""
     name = f"probe_{p_dbm:+08.3f}".replace("+", "p").replace("-", "m").replace(".", "_")
     deck = workdir / f"{name}.sp"
     waveform = workdir / f"{name}.txt"
@@ -70,7 +71,7 @@ def run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout
     times, values = read_wrdata(waveform)
     if times[-1] < (cycles - 0.5) * rf.PERIOD:
         raise SimulationError(f"{deck}: the run stopped at {times[-1]:.4g} s")
-    return slope(cycle_means(times, values, rf.PERIOD, 100))
+    return rise(times, values, rf.PERIOD, v_start)
 
 
 def search(workdir, circuit, header, netlist, low_dbm, high_dbm, cycles, v_start,
@@ -80,10 +81,10 @@ def search(workdir, circuit, header, netlist, low_dbm, high_dbm, cycles, v_start
     (workdir / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
 
     def probe(p_dbm):
-        gradient = run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout_s)
-        verdict = "rises" if gradient > 0 else "does not rise"
-        report(f"probe {p_dbm:8.3f} dBm: {verdict}, {gradient * 1e6:+.4g} uV per RF cycle")
-        return gradient > 0
+        change = run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout_s)
+        verdict = "rises" if change > 0 else "does not rise"
+        report(f"probe {p_dbm:8.3f} dBm: {verdict}, mean of the last 100 cycles {change * 1e3:+.4g} mV from the start")
+        return change > 0
 
     return least_rising_power(probe, low_dbm, high_dbm, resolution_db)
 

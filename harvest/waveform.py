@@ -88,6 +88,16 @@ def slope(samples):
     return numerator / denominator
 
 
-def rises(times, values, period, cycles=100):
-    """True when the per-cycle mean rises over the last `cycles` periods (volts per period > 0)."""
-    return slope(cycle_means(times, values, period, cycles)) > 0.0
+def rise(times, values, period, v_start, cycles=100):
+    """How far the reservoir's mean over the last `cycles` periods stands above its starting level.
+
+    The mean is taken against the start and not as a slope, because a probe well above the
+    sensitivity charges the reservoir into the clamp, where the mean stops rising.
+    """
+    means = cycle_means(times, values, period, cycles)
+    return sum(means) / len(means) - v_start
+
+
+def rises(times, values, period, v_start, cycles=100):
+    """True when the reservoir's mean over the last `cycles` periods ends above its starting level."""
+    return rise(times, values, period, v_start, cycles) > 0.0

@@ -4,7 +4,7 @@ import pytest
 from harvest import rf
 from harvest.search import BracketError, least_rising_power
 from harvest.sensitivity import main, search
-from harvest.waveform import WaveformError, cycle_means, read_wrdata, rises
+from harvest.waveform import WaveformError, cycle_means, read_wrdata, rise, rises
 
 CASES = "tests/cases"
 P_STAR = -15.3
@@ -35,20 +35,36 @@ def test_cycle_means_follow_a_ramp():
 def test_rises_follows_the_sign(direction):
     rate = direction * 2e-6 / rf.PERIOD
     times, values = sampled(lambda t: 1.2 + rate * t + 0.2 * math.sin(2 * math.pi * rf.F_RF * t), 200)
-    assert rises(times, values, rf.PERIOD) is (direction > 0)
+    assert rises(times, values, rf.PERIOD, 1.2) is (direction > 0)
 
 
-def test_rises_judges_only_the_last_cycles():
+def test_rise_is_measured_from_the_start_level():
+    times, values = sampled(lambda t: 1.25 + 0.2 * math.sin(2 * math.pi * rf.F_RF * t), 150)
+    assert rise(times, values, rf.PERIOD, 1.2) == pytest.approx(0.05, abs=1e-4)
+    assert rise(times, values, rf.PERIOD, 1.3) == pytest.approx(-0.05, abs=1e-4)
+
+
+def test_rises_judges_the_end_against_the_start():
     turn = 150 * rf.PERIOD
 
     def up_then_down(t):
-        return 1.2 + 1e-3 * min(t, turn) / rf.PERIOD - 1e-5 * max(0.0, t - turn) / rf.PERIOD
+        return 1.2 + 1e-4 * min(t, turn) / rf.PERIOD - 2e-4 * max(0.0, t - turn) / rf.PERIOD
 
     def down_then_up(t):
-        return 1.2 - 1e-3 * min(t, turn) / rf.PERIOD + 1e-5 * max(0.0, t - turn) / rf.PERIOD
+        return 1.2 - 1e-4 * min(t, turn) / rf.PERIOD + 2e-4 * max(0.0, t - turn) / rf.PERIOD
 
-    assert not rises(*sampled(up_then_down, 300), rf.PERIOD)
-    assert rises(*sampled(down_then_up, 300), rf.PERIOD)
+    assert not rises(*sampled(up_then_down, 300), rf.PERIOD, 1.2)
+    assert rises(*sampled(down_then_up, 300), rf.PERIOD, 1.2)
+
+
+def test_clamped_reservoir_counts_as_risen():
+    # charged into a clamp at 1.46 V, then cycling and drifting down on it
+    def clamped(t):
+        cycles = t / rf.PERIOD
+        level = min(1.2 + 2e-3 * cycles, 1.46 - 1e-5 * max(0.0, cycles - 130))
+        return level + 0.01 * math.sin(2 * math.pi * cycles / 17)
+
+    assert rises(*sampled(clamped, 400), rf.PERIOD, 1.2)
 
 
 def test_short_waveform_fails():
