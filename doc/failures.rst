@@ -22,8 +22,22 @@ Stage steps run away from each other
    easily and the steps diverge until reverse leakage stops them. The output fell to 0.05 uA or one
    stage collapsed. Stacked DC capacitors, stage widths of 3, 5 and 8 um and ramped holds reduce it.
    The core can still settle in a collapsed state when VRECT is held up before the stages have charged,
-   so the sensitivity probe presets the stage nodes on equal steps. This stays open (see the pending
-   list).
+   so the sensitivity probe presets the stage nodes on equal steps.
+
+Core stalled after a fast sag
+   The gate stage's peak detector was an nfet diode whose source sits 1.3 to 1.9 V above its body, so its
+   threshold was about 0.7 V at ss_cold and A4 could not follow VRECT down. After the pump pulled the
+   reservoir from 1.6 to 0.62 V, A4 stayed at 1.58 V, the top device's boost grew from 0.3 to 0.96 V, it
+   conducted both ways and shorted A3 to VRECT, and the core stalled for about 2 us (for good at ss_cold
+   in discontinuous mode). The detector is now an lvt pfet diode in D4's n-well, free of body effect, and
+   the core charges again within 0.2 us of the sag at tt, ss_cold and ff_hot. A stronger step load alone
+   fixed tt but not ss_cold.
+
+Gate stage step load against PCE and boost margin
+   With the pfet detector, the old 0.42/1 um step load held D4 too high and cost 4 to 7 points of PCE
+   (14.0 to 15.6%). A 2/0.35 um load let the stage steps run apart at ff_hot, -14 dBm, and boosted the
+   first stage 0.11 V past its threshold. The minimum 0.42/0.35 um device gives 18.9 to 21.7% and leaves
+   one margin at -25 mV (XV1 at ff_hot, -14 dBm), which stays open.
 
 Gate stage drifted without a load
    The unloaded gate stage's step crept up for microseconds and over-boosted the top stage, and PCE fell
@@ -179,6 +193,12 @@ LDU2 not ready at the started state
    Starting every node but the storage at 0 V left LDU2 5 to 8.5 us to become ready while the pump ran on
    past the closing level. The started state now comes from the operating point with the storage held at
    2.9 V, which is LDU2's settled state, since the storage has powered it all along.
+
+Sensitivity probe fooled by the clamp
+   The search first judged the slope of the last 100 cycle means. At ss_hot the clamp trips near 1.46 V,
+   and a probe well above the sensitivity charged the reservoir into it within its 1500 cycles, where the
+   mean falls, so the top of the bracket seemed not to rise. The search now compares the mean of the last
+   100 cycles with the start level.
 
 Sensitivity probe emptied the reservoir
    The first probes started every node but VRECT at 0 V, so the pump's diodes and the LDU1 start-up drew
