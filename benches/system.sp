@@ -25,7 +25,7 @@ cmcu VOUT 0 1p
 .control
 set num_threads=1
 save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
-tran 28p 14u 0 28p
+tran 28p 10u 0 28p
 
 * state flags, one sample each
 let enabled = (v(xchip.EN) gt 0.5*v(VRECT)) and (v(VRECT) gt 0.5)
@@ -38,7 +38,7 @@ let t_enable = vecmin(time + never*(1 - enabled))
 let t_close = vecmin(time + never*(1 - closed))
 let t_open = vecmin(time + never*(closed or (time lt t_close)))
 let ran_enable = t_enable lt never
-let ran_close = t_close lt never
+let ran_close = (t_close lt never) and (t_close gt t_enable)
 let ran_open = t_open lt never
 
 * storage at the two switching instants
