@@ -179,8 +179,21 @@ Close comparator too slow
 
 Open level too high in the whole circuit
    In the first whole-circuit run at tt the switch reopened at 1.866 V, above the 1.6 to 1.8 V window,
-   because the open tap sat at 0.617 of the ladder. The tap moved to 0.677 (static open level 1.668 V,
-   1.680 V in the whole circuit).
+   because the open tap sat at 0.617 of the ladder. At 0.677 the whole circuit, whose storage falls more
+   slowly once the pump runs during the burst, reopened at 1.620 V, at the bottom of the window. The tap
+   is at 0.655 (static open level 1.728 V at tt).
+
+Closing level against the started state
+   Moving the close tap to 0.411 of the ladder brought the whole circuit's closing level to the middle of
+   its window, but the static threshold then fell below the 2.9 V started state, and the switch was closed
+   at t = 0 in the whole-circuit run. The tap is back at 0.401, and the whole-circuit bench now counts a
+   closure only after EN has risen.
+
+Early closure after a dip below the working range (open)
+   In one of 30 mismatch samples at tt, LDU2 closed the switch at 1.93 V on the way back up after the
+   storage had dipped to 1.5 V, below LDU2's 1.6 V working range. REF sags there while ready stays
+   latched, and it comes back from below. The levels bench reads such an early closure as the fast
+   closing level. This is not fixed yet and stands on the pending list.
 
 Whole circuit
 -------------
