@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
 They worked concrete cases through it by hand and reported faults with a failing case each. A second review of
 the same plan added two cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
 the circuit, and the bench or run that covers it. Status is as of the schematic runs named in the last
-column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schematic``.
+column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the circuits of commit
+55d51cf, unless another command is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,8 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schemat
      - Compensated divider: res_xhigh_po ladder at about 40 nA, MIM capacitors across the sections in the
        tap ratios (``ldu1_div``).
      - ``ldu1_levels`` fast ramps (1 V/us up, 0.3 V/us down) and ``tap_lag_mv``. The taps follow within
-       6.2 mV at tt, but the fast levels differ from the slow ones by more than 20 mV (comparator delay).
-       Open.
+       5.0 to 6.7 mV at every corner, but the fast levels differ from the slow ones by 65 to 178 mV
+       (comparator delay at nanoamp bias), against 20 mV. Open.
    * - R2
      - At -14 dBm with EN high the pump pulls the reservoir down at up to 0.4 V/us, and a slow off path lets
        VRECT sag below what the pump needs.
@@ -38,16 +39,19 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schemat
      - high
      - Two junctions of higher drop (a long pfet and an nfet diode) ahead of a current comparator and a
        shunt nfet (``rect_core``).
-     - ``clamp`` at every corner and ``clamp_dc`` at five corners: 1.55 to 1.74 V at -5 dBm, 94 nA at
-       1.2 V ff_hot. Met.
+     - ``clamp`` at every corner: 1.546 to 1.736 V at -5 dBm. ``clamp_dc`` (``make records``) gave 94 nA
+       at 1.2 V at ff_hot on the core before its gate stage changed; not rerun since. Met on the clamp
+       row.
    * - R4
      - LDU2's ladder lags 1 to 2 us at the bench storage's slew, so the switch closes past 3.25 V and reopens
        only by brown-out. STOP can assert before the reference is ready.
      - high
      - MIM compensation of the ladder, boosted open comparator while the switch is closed, STOP and the
        latch held safe until the reference is ready.
-     - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. Fast levels within 0.19 V of the slow
-       ones at tt, against the 0.1 V budget. Open.
+     - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. The fast closing level is 0.15 to
+       0.24 V above the slow one, against the 0.1 V budget, so the open budget is missed, but ``system``
+       closes at 3.10 to 3.18 V and reopens at 1.62 to 1.77 V at every corner, by the open comparator.
+       Partly met.
    * - R5
      - The model's time to closure integrates static tables and misses the latencies, an error of 50% or
        more.
@@ -59,35 +63,38 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schemat
        a third of the power reaches the core.
      - high
      - About 370 fF of core input capacitance.
-     - ``pce`` prints ``transfer_pct`` at every corner: 63 to 68%. PCE 17.7 to 19.9%. Met.
+     - ``pce`` prints ``transfer_pct`` at every corner: 64.6 to 70.1%. PCE 18.9 to 21.7%. Met.
    * - R7
      - Idle and sensitivity hold VRECT above the on-level while a source holds EN low, so a set latch drives
        tens of microamps into the source.
      - medium
      - EN is cut at the VCO input, which is tied low, and LDU1 drives a replica of that input
        (``benches/en_replica.inc``).
-     - ``idle`` in both latch states (180 nW reset, 315 nW set at tt) and the sensitivity probe. Met.
+     - ``idle`` in both latch states (203 nW reset, 336 nW set at tt) and the sensitivity probe. Met.
    * - R8
      - The third stage's gates come from an unloaded stage whose step is too large, and the boosts approach
        the threshold at ff_hot.
      - medium
      - The gate stage is loaded by an lvt pfet diode in its own n-well. The boosts are kept below the
        threshold.
-     - ``rect_boost`` at ss_cold and ff_hot: smallest margin 48 mV (ff_hot). Met.
+     - ``rect_boost`` (``make records``) at ss_cold and ff_hot, on the core as it now stands: every
+       margin positive at ss_cold (0.20 to 0.41 V), but XV1 at ff_hot, -14 dBm, is 25 mV past its
+       threshold since the gate stage's detector became a pfet. Open.
    * - R9
      - At -14 dBm an eight-stage pump takes nine times its output from VRECT, so LDU2's quiescent current
        decides whether the storage rises at all.
      - medium
      - LDU2 at 150 nA with the switch open, boost only while closed.
-     - ``ldu2_levels`` idle current 96 to 171 nA (ff_hot over budget). The -14 dBm model run is not built
-       yet. Open.
+     - ``ldu2_levels`` idle current 96 to 171 nA at 2.8 V (ff_hot over budget). The -14 dBm model run is
+       not built yet. Open.
    * - S1
      - At -5 dBm the clock restarts after STOP with a 1.75 V swing, so a reversed thin-oxide pump device
        sees about 3.1 V.
      - high
      - The clock drivers run from a native-follower rail, so CK and CKB swing about 1.3 V at any VRECT.
-     - ``pump_stress`` with STOP released at VRECT 1.75 V, own row ``pump_thin_oxide_stress`` (at most
-       1.95 V): 1.80 V at tt, ss_cold and ff_hot. Met.
+     - ``pump_stress`` with STOP released at VRECT 1.75 V, the clamp level at -5 dBm, own row
+       ``pump_thin_oxide_stress`` (at most 1.95 V): 1.775 to 1.824 V at every corner. The whole circuit
+       was not run at -5 dBm. Met.
    * - S2
      - A capacitor-coupled start-up works at the benches' 27,000 V/s but not at the product's 6 V/s, so LDU2
        can stay off with the switch open and STOP low while the pump runs on.
@@ -96,4 +103,4 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --corner C --schemat
        current.
      - Quasi-static ramp (0 to 3.4 V in 100 ms) in ``ldu2_startup``, own rows ``ldu2_static_close``,
        ``ldu2_static_stop`` and ``ldu2_static_close_level``: closes and stops at all five corners, closing
-       at 2.90 to 3.04 V. Met.
+       at 2.934 to 3.080 V. Met.
