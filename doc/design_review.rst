@@ -49,7 +49,7 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - MIM compensation of the ladder, boosted open comparator while the switch is closed, STOP and the
        latch held safe until the reference is ready.
      - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. The fast closing level is 0.15 to
-       0.24 V above the slow one, against the 0.1 V budget, so the open budget is missed, but ``system``
+       0.24 V above the slow one, against the 0.1 V budget, which is missed, but ``system``
        closes at 3.10 to 3.18 V and reopens at 1.62 to 1.77 V at every corner, by the open comparator.
        Partly met.
    * - R5
