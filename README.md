@@ -30,7 +30,8 @@ RFID Functionality" (doctoral thesis, Graz University of Technology, 2014), sect
 Every figure below is from the schematic: the rectifier core is not drawn yet, so the rows that the
 specification holds on the extracted core are judged on its schematic for now. The runs are
 `signoff sim signoff/gotjoule.toml BENCH --schematic` on the circuits of commit 55d51cf, at the corners
-of each row. CI repeats them all in `signoff run`.
+of each row. `.ci/run` in a fresh clone of commit d100415 repeated them all in `signoff run` and gave the
+same figures, with the verdict SIGNOFF OPEN (the open items below).
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
