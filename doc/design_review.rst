@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who saw only the specification and the plan.
-They worked concrete cases through it by hand and reported faults with a failing case each. A second review of
-the same plan added two cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
+The plan was reviewed before any circuit existed, against the specification alone, by working concrete cases
+through it by hand. Each finding is a fault with a failing case. A second review of the same plan added two
+cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
 the circuit, and the bench or run that covers it. Status is as of the schematic runs named in the last
 column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the circuits of commit
 55d51cf, unless another command is named.
