@@ -76,18 +76,6 @@ def cycle_means(times, values, period, cycles):
     return means
 
 
-def slope(samples):
-    """Least-squares slope of equally spaced samples, per sample."""
-    count = len(samples)
-    if count < 2:
-        raise WaveformError("need at least two cycle means for a slope")
-    centre = (count - 1) / 2.0
-    mean = sum(samples) / count
-    numerator = sum((k - centre) * (value - mean) for k, value in enumerate(samples))
-    denominator = sum((k - centre) ** 2 for k in range(count))
-    return numerator / denominator
-
-
 def rise(times, values, period, v_start, cycles=100):
     """How far the reservoir's mean over the last `cycles` periods stands above its starting level.
 
