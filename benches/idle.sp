@@ -1,8 +1,7 @@
 Idle power on VRECT at 1.1 V, latch reset and then set, EN cut at the VCO
 .include benches/rf_source.inc
 .include benches/matching.inc
-.include benches/en_replica.inc
-.include circuits/ldu1.spice
+.include benches/first_half_load.inc
 
 * VRECT through 100 ohm: up to 1.1 V from below (reset), then over the on-level and back (set)
 vrect src 0 pwl(0 0 10u 1.05 15u 1.1 45u 1.1 48u 1.3 52u 1.3 55u 1.1 95u 1.1)
@@ -11,25 +10,18 @@ rrect src VRECT 100
 xcore RFIN VRECT 0 rect_core
 xsrc RFIN 0 rf_source p_dbm=-200
 xres VRECT 0 reservoir
-xldu1 VRECT EN IBIAS 0 ldu1
 
-* the VCO sees its EN tied low, LDU1 drives a replica of that input
-xvco VRECT 0 STOP IBIAS CK CKB 0 vco
-xreplica VRECT EN 0 en_replica
-vstop stopin 0 0
-rstop stopin STOP 10k
-
-* pump with its output held at 2.9 V through 10 kohm
-xpump VRECT CK CKB VSTORE 0 pump
+* first half with its pump output held at 2.9 V through 10 kohm
+xload VRECT VSTORE 0 first_half_load
 vstore sto 0 2.9
 rsto sto VSTORE 10k
 
-.save i(vrect) v(EN)
+.save i(vrect) v(xload.EN)
 .control
 set num_threads=1
 tran 10n 95u
-meas tran en_reset max v(EN) from=30u to=45u
-meas tran en_set min v(EN) from=75u to=95u
+meas tran en_reset max v(xload.EN) from=30u to=45u
+meas tran en_set min v(xload.EN) from=75u to=95u
 meas tran i_reset avg i(vrect) from=30u to=45u
 meas tran i_set avg i(vrect) from=75u to=95u
 

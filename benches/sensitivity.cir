@@ -2,20 +2,14 @@
 * The idle blocks load VRECT as they do in the product. p_dbm and v_start come from the search.
 .include benches/rf_source.inc
 .include benches/matching.inc
-.include benches/en_replica.inc
-.include circuits/ldu1.spice
+.include benches/first_half_load.inc
 
 xsource RFIN 0 rf_source p_dbm={p_dbm}
 xcore RFIN vrect 0 rect_core
 xreservoir vrect 0 reservoir
 
-* first-half load, with EN driving a replica of the VCO's enable input
-xldu1 vrect EN IBIAS 0 ldu1
-xreplica vrect EN 0 en_replica
-
-* VCO with its enable tied low, and the stopped pump into the storage at 2.9 V
-xvco vrect 0 0 IBIAS CK CKB 0 vco
-xpump vrect CK CKB VSTORE 0 pump
+* first half with the pump held off, into the storage at 2.9 V
+xload vrect VSTORE 0 first_half_load
 cstore VSTORE 0 10p
 
 * The run starts from the operating point with these nodes held. The core's stage nodes sit on their

@@ -51,8 +51,9 @@ XMQ3P XB X VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd
 XMQ3N XB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * clock stop
-* STOP reaches VSTORE, so only the 5 V nfet sees it. RUN is pulled up only while EN is high.
-XMRUN RUN ENB VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 10 nA against STOP
+* STOP reaches VSTORE, so RUN comes from a thick-oxide inverter. A ratioed pull-up against XMSTOP drew
+* 0.4 uA from VRECT for as long as the clock rested.
+XMRUN RUN STOP VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 45 nA even at ss_cold and VRECT 0.9 V
 XMSTOP RUN STOP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thick gate for the VSTORE swing
 XMG1P GATE EN VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMG2P GATE RUN VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -40,6 +40,7 @@ def probe_deck(circuit, header, netlist, p_dbm, cycles, v_start, waveform):
         f".include {circuit}",
         ".control",
         "set num_threads=1",
+        "option klu",
         f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
         f"wrdata {waveform} v(vrect)",
         ".endc",

@@ -1,0 +1,51 @@
+* Whole circuit at -14 dBm from an empty reservoir, for three or more EN cycles. The deck sets v_store0.
+.include benches/rf_source.inc
+.include benches/matching.inc
+.include circuits/ldu1.spice
+.include circuits/ldu2.spice
+.include circuits/gotjoule.spice
+
+xsource RFIN 0 rf_source p_dbm=-14
+xchip RFIN VRECT VSTORE VOUT 0 gotjoule
+cstore VSTORE 0 10p
+rmcu VOUT 0 300k
+cmcu VOUT 0 1p
+
+* stopped pump's stage nodes on the ramp from 1.0 V to the storage
+.ic v(VRECT)=0 v(VSTORE)={v_store0}
+.ic v(xchip.xpump.N1)={1+(v_store0-1)/8} v(xchip.xpump.N2)={1+2*(v_store0-1)/8}
+.ic v(xchip.xpump.N3)={1+3*(v_store0-1)/8} v(xchip.xpump.N4)={1+4*(v_store0-1)/8}
+.ic v(xchip.xpump.N5)={1+5*(v_store0-1)/8} v(xchip.xpump.N6)={1+6*(v_store0-1)/8}
+.ic v(xchip.xpump.N7)={1+7*(v_store0-1)/8}
+
+.control
+set num_threads=1
+save VRECT VSTORE xchip.EN xchip.xcore.D1 xchip.xcore.D2
+option klu
+tran 28p 14u 0 28p
+
+* EN cycles: the first four rises and three falls (a missing one is a failed measure in the log),
+* and VRECT's lowest value while EN is high
+let enabled = (v(xchip.EN) gt 0.5*v(VRECT)) and (v(VRECT) gt 0.5)
+meas tran t_on1 when v(xchip.EN)=0.5 rise=1
+meas tran t_on2 when v(xchip.EN)=0.5 rise=2
+meas tran t_on3 when v(xchip.EN)=0.5 rise=3
+meas tran t_on4 when v(xchip.EN)=0.5 rise=4
+meas tran t_off1 when v(xchip.EN)=0.5 fall=1
+meas tran t_off2 when v(xchip.EN)=0.5 fall=2
+meas tran t_off3 when v(xchip.EN)=0.5 fall=3
+let v_rect_on_min = vecmin(v(VRECT) + 9*(1 - enabled))
+let n = length(time)
+
+* stage steps at the end, each against a third of VRECT (1 is an even split, near 0 a collapsed stage)
+let last = n - 1
+let third = v(VRECT)[last]/3
+let step1 = v(xchip.xcore.D1)[last]/third
+let step2 = (v(xchip.xcore.D2)[last] - v(xchip.xcore.D1)[last])/third
+let step3 = (v(VRECT)[last] - v(xchip.xcore.D2)[last])/third
+let step_min = min(min(step1, step2), step3)
+let v_store_end = v(VSTORE)[last]
+let v_store_start = v(VSTORE)[0]
+print v_rect_on_min step_min v_store_start v_store_end
+wrdata discontinuous.txt v(VRECT) v(xchip.EN) v(VSTORE)
+.endc
