@@ -69,16 +69,4 @@ XNI G X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 * release it, and VRECT then cycles by almost a volt.
 XNS VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-* RF routing 20 fF plus the coupling capacitors' bottom plates at 0.04 fF/um2
-CWR RFIN VSS 87f
-CWA1 A1 VSS 3f
-CWA2 A2 VSS 3f
-CWA3 A3 VSS 3f
-CWA4 A4 VSS 3f
-* bottom plates of the stacked DC capacitors
-CWD1 D1 VSS 19f
-CWD2 D2 VSS 19f
-* D4 also carries the gate stage's n-well
-CWD4 D4 VSS 8f
 .ends rect_core
