@@ -5,6 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: typ test unit signoff corners mc matching records layout model datasheet clean
 
@@ -19,7 +20,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -50,7 +51,14 @@ records:
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --schematic --samples 0 || exit 1; done
 
-layout model datasheet:
+# Drawn core. Magic stops a script at its first error, so the GDS exists only if the whole script ran.
+layout:
+	@mkdir -p build
+	rm -f build/layout/rect_core.gds
+	$(MAGIC) layout/rect_core.tcl </dev/null >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s build/layout/rect_core.gds || { cat build/layout.log; echo "make layout: no GDS written" >&2; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
