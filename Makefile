@@ -42,7 +42,7 @@ mc:
 	$(SIM) ldu1_levels --corner tt --samples 30 --schematic
 	$(SIM) ldu2_levels --corner tt --samples 30 --schematic
 
-matching:
+matching: layout
 	$(PYTHON) -m harvest.tune
 
 RECORDS := signoff sim benches/records.toml

@@ -1,6 +1,6 @@
 """Tune the off-chip series inductor for the most DC current into VRECT.
 
-The rect_core schematic is driven at -14 dBm through benches/rf_source.inc with VRECT held at 1.2 V,
+The extracted rect_core is driven at -14 dBm through benches/rf_source.inc with VRECT held at 1.2 V,
 at tt and 27 C. A coarse sweep of l_match is refined once around its best point, and the parabola
 through the best three points gives the value written to benches/matching.inc.
 """
@@ -16,6 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "tune"
 OUTPUT = ROOT / "benches" / "matching.inc"
+LAYOUT = ROOT / "build" / "layout" / "rect_core.gds"
+EXTRACTED = ROOT / "build" / "extracted" / "rect_core.spice"
 
 P_DBM = -14
 V_RECT = 1.2
@@ -25,7 +27,7 @@ PARALLEL = 2
 DECK = """tune: rect_core at {p_dbm} dBm, VRECT held at {v_rect} V, l_match {l_nh} nH
 .lib "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 27
-.include "{root}/circuits/rect_core.spice"
+.include "{netlist}"
 .include "{root}/benches/rf_source.inc"
 .param l_match={l_nh}n
 
@@ -81,7 +83,8 @@ def simulate(l_nh):
     run = WORK / f"l_{l_nh:.2f}nH"
     run.mkdir(parents=True, exist_ok=True)
     deck = run / "tune.sp"
-    deck.write_text(DECK.format(p_dbm=P_DBM, v_rect=V_RECT, l_nh=f"{l_nh:.3f}", pdk=pdk, root=ROOT))
+    deck.write_text(DECK.format(p_dbm=P_DBM, v_rect=V_RECT, l_nh=f"{l_nh:.3f}", pdk=pdk, root=ROOT,
+                                netlist=EXTRACTED))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -92,6 +95,18 @@ def simulate(l_nh):
     return float(match.group(1))
 
 
+def extract():
+    # Extract afresh, so the tuning never runs on a netlist older than the layout.
+    if not LAYOUT.is_file():
+        raise TuneError(f"no layout at {LAYOUT}, run make layout")
+    EXTRACTED.unlink(missing_ok=True)
+    result = subprocess.run(["signoff", "extract", "signoff/rect_core.toml", "rect_core"],
+                            cwd=ROOT, capture_output=True, text=True)
+    (WORK / "extract.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not EXTRACTED.is_file():
+        raise TuneError(f"signoff extract failed, see {WORK / 'extract.log'}")
+
+
 def sweep(values):
     with ThreadPoolExecutor(PARALLEL) as pool:
         return list(zip(values, pool.map(simulate, values)))
@@ -99,6 +114,7 @@ def sweep(values):
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
+    extract()
 
     coarse = sweep(COARSE_NH)
     l_coarse = peak(coarse)
@@ -115,7 +131,7 @@ def main():
     print(f"l_match = {l_best:.2f}n")
 
     OUTPUT.write_text(
-        "* Written by python3 -m harvest.tune on the rect_core schematic at tt, 27 C, -14 dBm, VRECT 1.2 V,\n"
+        "* Written by python3 -m harvest.tune on the extracted rect_core at tt, 27 C, -14 dBm, VRECT 1.2 V,\n"
         "* for the most DC current into VRECT.\n"
         f".param l_match={l_best:.2f}n\n")
     return 0
