@@ -48,7 +48,8 @@ XL4 VRECT VRECT D4 D4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 
 XT4 VRECT VRECT A4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input capacitance
-* 0.22 pF brings the input to about 370 fF for the match, with the devices and bottom plates
+* 0.22 pF brings the input to about 350 fF with the devices and the drawn wiring, so the match
+* stays near 97 nH (make matching on the extracted core at tt)
 XCIN RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 
 * clamp sense chain, two junctions

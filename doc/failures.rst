@@ -59,6 +59,14 @@ Clamp latched at start-up
    A regular-threshold pull-up in the comparator latched the shunt on during start-up, with VRECT stuck
    between 0.4 and 0.9 V. The pull-up is an lvt pfet.
 
+Minimum metal area in the first drawn core
+   The first run of ``signoff run signoff/rect_core.toml --only drc`` on the drawn core found 12 metal1 and
+   14 metal3 shapes under their minimum areas. The generators draw a contact at both ends of every gate,
+   and an unused gate pad is about 0.07 um2 of metal1 against 0.083 um2. The metal3 pads of the via stacks
+   were 0.44 um square. Unused gate pads are now widened outwards and the via stack pads are 0.5 um square.
+   Leaving out the unused gate contact (topc 0 or botc 0) was tried first, but it moves the device inside
+   its cell, so the script's contact positions no longer held.
+
 LDU1
 ----
 

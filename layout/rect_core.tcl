@@ -392,7 +392,7 @@ via2 146.7 $vrect_y
 
 # Rails and ports
 
-hwire metal5 22.87 102.05 $rf_y 3.0
+hwire metal5 0.465 102.05 $rf_y 3.0
 hwire metal2 84.85 146.9 $vrect_y
 hwire metal2 -1.0 142.0 $vss_y 1.6
 rect metal4 -0.9 [expr {$vss_y - 0.8}] 0.57 1.5
