@@ -1,5 +1,4 @@
-# rect_core layout: three rectifier stages, gate stage and clamp from the kit's device generators
-# Run from the project root through make layout. Writes build/layout/rect_core.gds.
+# rect_core layout from the kit's device generators, written to build/layout/rect_core.gds
 
 drc off
 snap internal
@@ -71,8 +70,9 @@ proc label_at {name layer x y {port 0}} {
 
 # Device placement
 
-# Every device is drawn centred on its own origin, so it is placed by its centre.
-# The generators leave the guard ring in local interconnect only.
+# Every device is drawn centred on its own origin, so it is placed by its centre. The contact
+# offsets below are those that the generators draw for one finger with both gate contacts and a
+# guard ring, which they leave in local interconnect only.
 set devices [dict create]
 
 proc place {name device x y parameters {orientation 0}} {
@@ -173,6 +173,12 @@ proc stub {name side {tied 0}} {
     }
     via1 $outer $y
     return $outer
+}
+
+# m1 from a pin up or down to a metal2 track
+proc to_track {x from track} {
+    vwire metal1 $x [expr {min($from, $track)}] [expr {max($from, $track)}]
+    via1 $x $track
 }
 
 # Floor plan
@@ -356,11 +362,6 @@ foreach name {XNM XND XNI XNS} {
 }
 
 # gates and drains down or up to their tracks
-proc to_track {x from track} {
-    vwire metal1 $x [expr {min($from, $track)}] [expr {max($from, $track)}]
-    via1 $x $track
-}
-
 to_track 104 [gate_tip XP1 bottom] $s_track
 to_track [stub XP1 right] $sense_row $s_track
 to_track 103 [gate_tip XNM top] $s_track
