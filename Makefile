@@ -7,11 +7,11 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff corners mc matching records layout model datasheet clean
+.PHONY: typ test unit signoff corners mc matching records discontinuous crossings layout model datasheet clean
 
 # Whole circuit at typical
-typ:
-	$(SIM) system --corner tt --schematic --samples 0
+typ: layout
+	$(SIM) system --corner tt --samples 0
 	$(PYTHON) -m harvest.plot build/signoff/gotjoule.sim.system/spec/system/tt/system.txt build/system_tt.png
 
 # Unit tests, then every configuration whole, then the open items
@@ -35,21 +35,31 @@ signoff: layout
 	exit $$status
 
 # Recorded sweeps, outside CI
-corners:
-	for corner in $(CORNERS); do $(SIM) system --corner $$corner --schematic --samples 0 || exit 1; done
+corners: layout
+	for corner in $(CORNERS); do $(SIM) system --corner $$corner --samples 0 || exit 1; done
 
-mc:
-	$(SIM) ldu1_levels --corner tt --samples 30 --schematic
-	$(SIM) ldu2_levels --corner tt --samples 30 --schematic
+# The whole circuit with mismatch takes three fixed seeds at tt, through the rows of benches/mc.toml.
+mc: layout
+	$(SIM) ldu1_levels --corner tt --samples 30
+	$(SIM) ldu2_levels --corner tt --samples 30
+	signoff sim benches/mc.toml system --corner tt --samples 3
 
 matching: layout
 	$(PYTHON) -m harvest.tune
 
 RECORDS := signoff sim benches/records.toml
-records:
-	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
-	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --schematic --samples 0 || exit 1; done
-	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --schematic --samples 0 || exit 1; done
+records: layout
+	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --samples 0 || exit 1; done
+	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --samples 0 || exit 1; done
+	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --samples 0 || exit 1; done
+
+# Whole circuit at -14 dBm, storage from 0 V and from 2.9 V, one ngspice a run
+discontinuous: layout
+	$(RECORDS) discontinuous_empty discontinuous_full --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: layout
+	signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup ldu2_levels ldu2_startup
 
 # Drawn core. Magic stops a script at its first error, so the GDS exists only if the whole script ran.
 layout:
