@@ -22,7 +22,7 @@ cmcu VOUT 0 1p
 set num_threads=1
 save VRECT VSTORE xchip.EN xchip.xcore.D1 xchip.xcore.D2
 option klu
-tran 28p 14u 0 28p
+tran 28p 12u 0 28p
 
 * EN cycles: the first four rises and three falls (a missing one is a failed measure in the log),
 * and VRECT's lowest value while EN is high

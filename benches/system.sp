@@ -35,7 +35,10 @@ option klu
 tran 28p 10u 0 28p
 delete all
 stop when v(xchip.SWN) > 1.3
-resume
+let t_paused = time[length(time)-1]
+if t_paused < 9.99e-6
+  resume
+end
 delete all
 
 * state flags, one sample each
