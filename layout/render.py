@@ -27,7 +27,7 @@ LAYERS = [
     ("met3", 70, 20, 0x42d4f4),
     ("capm", 89, 44, 0xffe119),
     ("met4", 71, 20, 0x469990),
-    ("met5", 72, 20, 0xa9a9a9),
+    ("met5", 72, 20, 0xb00000),
 ]
 
 
@@ -46,7 +46,7 @@ def main():
         properties.name = name
         properties.fill_color = colour
         properties.frame_color = colour
-        properties.dither_pattern = 1 if name == "met5" else 2
+        properties.dither_pattern = 12 if name == "met5" else 2
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
