@@ -49,7 +49,7 @@ matching: layout
 
 RECORDS := signoff sim benches/records.toml
 records: layout
-	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --samples 0 || exit 1; done
+	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --samples 0 || exit 1; done
 

@@ -104,3 +104,65 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - Quasi-static ramp (0 to 3.4 V in 100 ms) in ``ldu2_startup``, own rows ``ldu2_static_close``,
        ``ldu2_static_stop`` and ``ldu2_static_close_level``: closes and stops at all five corners, closing
        at 2.934 to 3.080 V. Met.
+   * - V1
+     - On a machine 3.5 times slower per core every ``system`` run passed its 30-minute time-out and
+       printed nothing, so the whole-circuit rows had no value.
+     - high
+     - ``system`` pauses at the first closure and ends at the reopening, and uses KLU. Every bench's
+       time-out is at least four times its run time inside a full CI run.
+     - @@V1
+   * - V2
+     - ``ldu2_levels`` set the stop level to 3.6 V when STOP never asserted, so a missing clock stop
+       passed ``ldu2_order_mismatch``.
+     - high
+     - A missing stop prints a failing figure. Rows of our own bound the stop level at 3.6 V.
+     - @@V2
+   * - V3
+     - The VCO's run pull-up fought XMSTOP with about 0.4 uA at VRECT 1.0 V whenever EN and STOP were both
+       high.
+     - medium
+     - RUN comes from a thick-oxide inverter of STOP, so nothing fights.
+     - @@V3
+   * - V4
+     - LDU1's reference was ready 3.3 us after VRECT passed 0.8 V, so at -10 dBm EN rose at 1.6 V.
+     - medium
+     - Reference ready within 1 us. ``system`` prints the enable level.
+     - @@V4
+   * - V5
+     - LDU1's on-level was about 15% high at ss_cold and had a sigma of about 80 mV over 30 samples.
+     - high
+     - New reference (see L1 to L6).
+     - @@V5
+   * - V6
+     - The clamp row loaded VRECT with 7.3 Mohm in place of the first half.
+     - low
+     - ``benches/first_half_load.inc`` loads VRECT in ``idle``, ``sensitivity`` and ``clamp``.
+     - @@V6
+   * - V7
+     - LDU2 drew 2.0 uA closed and 3.5 uA stopped at ff_hot, with 50 uA peaks as the storage crept through
+       a level, because the latch's input inverters were not starved.
+     - medium
+     - Starved latch inputs, and a closed-state boost near the plan's.
+     - @@V7
+   * - V8
+     - The second burst closed at 2.90 V and reopened at 1.67 V at tt, because the ladder and the reference
+       still carried the first burst's fall.
+     - high
+     - Levels that settle within a burst period.
+     - @@V8
+   * - V9
+     - After a dip of VRECT to about 0.8 V, EN rose at 1.40 V.
+     - medium
+     - Fast on path that does not collapse in the dip.
+     - @@V9
+   * - V10
+     - With LDU2 settled at 2.2 V and the storage rising at 0.1 V/us, the switch closed at 3.38 V with no
+       clock stop.
+     - high
+     - Levels independent of the storage's start and slew.
+     - @@V10
+   * - V11
+     - From an empty storage the storage rose to 2.38 V, then fell to 2.0 V with the switch open.
+     - high
+     - The block that drew it is mended.
+     - @@V11
