@@ -2,14 +2,15 @@
 
 Each probe simulates the probe circuit for a fixed number of RF cycles from its operating point with the
 reservoir held at 1.2 V by an initial condition, and asks whether the mean of VRECT over the last 100 RF
-cycles has risen above 1.2 V. A bisection over the source power then finds the least power that still
-charges the reservoir, to 0.25 dB.
+cycles has risen above 1.2 V. A search over the source power, bisection or a few probes at once, then finds
+the least power that still charges the reservoir, to 0.25 dB.
 """
 
 import argparse
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import rf
@@ -76,18 +77,23 @@ def run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout
 
 
 def search(workdir, circuit, header, netlist, low_dbm, high_dbm, cycles, v_start,
-           timeout_s, resolution_db=0.25, report=print):
+           timeout_s, resolution_db=0.25, width=1, report=print):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
 
-    def probe(p_dbm):
+    def probe_one(p_dbm):
         change = run_probe(workdir, circuit, header, netlist, p_dbm, cycles, v_start, timeout_s)
         verdict = "rises" if change > 0 else "does not rise"
         report(f"probe {p_dbm:8.3f} dBm: {verdict}, mean of the last 100 cycles {change * 1e3:+.4g} mV from the start")
         return change > 0
 
-    return least_rising_power(probe, low_dbm, high_dbm, resolution_db)
+    # One ngspice process a probe, each on one thread; a failed probe fails the search.
+    def probe(powers):
+        with ThreadPoolExecutor(max_workers=len(powers)) as pool:
+            return list(pool.map(probe_one, powers))
+
+    return least_rising_power(probe, low_dbm, high_dbm, resolution_db, width)
 
 
 def main(argv=None):
@@ -101,6 +107,7 @@ def main(argv=None):
     parser.add_argument("--high", type=float, default=-8.0, help="top of the bracket, dBm")
     parser.add_argument("--cycles", type=int, default=1500, help="RF cycles a probe")
     parser.add_argument("--v-start", type=float, default=1.2, help="reservoir at the start, V")
+    parser.add_argument("--width", type=int, default=1, help="probes run at once in each round")
     parser.add_argument("--timeout", type=float, default=900.0, help="seconds a probe")
     args = parser.parse_args(argv)
 
@@ -110,7 +117,7 @@ def main(argv=None):
         return 2
     try:
         answer, history = search(args.workdir, circuit, args.header, args.netlist, args.low,
-                                 args.high, args.cycles, args.v_start, args.timeout)
+                                 args.high, args.cycles, args.v_start, args.timeout, width=args.width)
     except (SimulationError, WaveformError, BracketError) as error:
         print(f"sensitivity: {error}", file=sys.stderr)
         return 1

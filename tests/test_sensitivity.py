@@ -94,19 +94,49 @@ def test_garbled_waveform_fails(tmp_path, text):
 
 
 def threshold_probe(threshold):
-    return lambda power: power >= threshold
+    return lambda powers: [power >= threshold for power in powers]
 
 
+@pytest.mark.parametrize("width", [1, 2, 3])
 @pytest.mark.parametrize("threshold", [-21.9, -8.1, -14.37])
-def test_bisection_finds_the_threshold(threshold):
-    answer, history = least_rising_power(threshold_probe(threshold), -22.0, -8.0)
+def test_search_finds_the_threshold(threshold, width):
+    answer, history = least_rising_power(threshold_probe(threshold), -22.0, -8.0, width=width)
     assert threshold <= answer <= threshold + 0.25
-    assert len(history) <= 8
+    assert len(history) <= 2 + 6 * width
 
 
 def test_bisection_order_of_probes():
     _, history = least_rising_power(threshold_probe(-15.0), -22.0, -8.0)
     assert [power for power, _ in history[:3]] == [-8.0, -22.0, -15.0]
+
+
+def test_three_wide_rounds():
+    _, history = least_rising_power(threshold_probe(-15.0), -22.0, -8.0, width=3)
+    assert [power for power, _ in history[:5]] == [-8.0, -22.0, -18.5, -15.0, -11.5]
+    # 14 dB narrowed fourfold a round: 3.5, 0.875, then 0.22 dB
+    assert len(history) == 2 + 3 * 3
+
+
+@pytest.mark.parametrize("answers", [[True, False, True], [False, True, False]])
+def test_uneven_round_takes_the_lowest_rise(answers):
+    # a round whose answers are not monotone: the lowest rising power closes the bracket
+    rounds = iter([[True, False], answers])
+
+    def probe(powers):
+        results = next(rounds, None)
+        if results is None:
+            return [power >= -16.0 for power in powers]
+        return results
+
+    answer, history = least_rising_power(probe, -22.0, -6.0, width=3)
+    first_rise = [-18.0, -14.0, -10.0][answers.index(True)]
+    assert history[2:5] == list(zip([-18.0, -14.0, -10.0], answers))
+    assert answer <= first_rise
+
+
+def test_a_probe_that_answers_short_fails():
+    with pytest.raises(RuntimeError):
+        least_rising_power(lambda powers: [True], -22.0, -8.0)
 
 
 def test_bisection_needs_a_rise_at_the_top():
@@ -126,6 +156,13 @@ def test_search_on_a_known_rc_answer(tmp_path, low, high):
                              cycles=400, v_start=1.2, timeout_s=120, report=lambda line: None)
     assert P_STAR <= answer <= P_STAR + 0.25
     assert len(history) <= 8
+
+
+def test_search_three_probes_at_once_on_the_rc_answer(tmp_path):
+    answer, history = search(tmp_path, f"{CASES}/rc_reservoir.cir", "", "", -22.0, -8.0,
+                             cycles=400, v_start=1.2, timeout_s=120, width=3, report=lambda line: None)
+    assert P_STAR <= answer <= P_STAR + 0.25
+    assert len(history) == 11
 
 
 def test_command_fails_without_a_waveform(tmp_path, capsys):
