@@ -166,3 +166,40 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - high
      - The block that drew it is mended.
      - @@V11
+   * - L1
+     - Changed LDU1 plan: the res_xhigh_po in each degenerated mirror's source carries extra current through
+       its substrate capacitance whenever VRECT slews (about 17 nA at 1 V/us on a 10 Mohm section), which
+       disturbs VREF while the fast levels are read and lifts IBIAS in discontinuous mode.
+     - high
+     - @@L1fix
+     - @@L1run
+   * - L2
+     - Changed LDU1 plan: a 16 Mohm degenerated PBIAS with seven copies settles in about 8 us, against the
+       1 us ready budget.
+     - high
+     - @@L2fix
+     - @@L2run
+   * - L3
+     - Changed LDU1 plan: if NRDY clears before VREF is above the on tap (0.432 V at 0.95 V), the latch
+       sets on the 1 us ramp while VRECT holds at 0.95 V.
+     - high
+     - @@L3fix
+     - @@L3run
+   * - L4
+     - Changed LDU1 plan: 150 nA cannot carry an on comparator boosted while EN is low and fast enough
+       for 1 V/us. About 220 nA is needed, inside the specification's 400 nW but over the plan's budget.
+     - medium
+     - @@L4fix
+     - @@L4run
+   * - L5
+     - Changed LDU1 plan: a capacitive kick from VRECT into PBIAS makes PBIAS follow VRECT, so the mirrors
+       stay off and only leakage starts the core.
+     - low
+     - @@L5fix
+     - @@L5run
+   * - L6
+     - Changed LDU1 plan: the core's PBIAS diode, its degeneration and the nfet need 0.75 to 0.81 V at
+       ss_cold, so the core leaves saturation near VRECT 0.8 V.
+     - low
+     - @@L6fix
+     - @@L6run
