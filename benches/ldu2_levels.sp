@@ -39,8 +39,9 @@ if stop_slow > 1.65
   let stop_hysteresis = v_stop - v_release
   echo "stop_hysteresis = $&stop_hysteresis"
 else
-* no STOP below 3.6 V, so the margin is at least 3.6 V less the closing level
-  let v_stop = 3.6
+* no STOP below 3.6 V: both stop figures fail their rows
+  let v_stop = 9.99
+  echo "v_stop = $&v_stop"
 end
 meas tran t_open when gap=0.5 fall=1 from=340u to=560u
 meas tran v_open find v(source) at=t_open
@@ -69,6 +70,9 @@ meas tran v_store_drop find v(vstore) at=t_drop
 meas tran v_out_drop find v(vout) at=t_drop
 
 let stop_margin = v_stop - v_close
+if stop_slow < 1.65
+  let stop_margin = -9.99
+end
 let drop_mv = 1000 * (v_store_drop - v_out_drop)
 let idle_na = -1e9 * i_idle
 let leak_na = 1e9 * v_out_idle / 300k
