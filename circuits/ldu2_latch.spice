@@ -1,9 +1,5 @@
 * ldu2_latch: reset-dominant close/open latch, switch driver and STOP gate
-.subckt ldu2_latch VSTORE CLOSE OPEN OVER NRDY SWN BOOST STOP STOPB VSS
-
-* below the open level
-XI1P LOW OPEN VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
-XI1N LOW OPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
+.subckt ldu2_latch VSTORE CLOSE LOW OVER NRDY BIASN SWN BOOST STOP STOPB VSS
 
 * set and reset, reset wins
 * Q is a NOR of the reset terms (below the open level, not ready) and QB, QB a NOR of CLOSE and Q.
@@ -26,7 +22,8 @@ XD2N BOOST SWN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.2
 
 * clock stop, held low while not ready
 XO1P UNDER OVER VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
-XO1N UNDER OVER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
+XO1N UNDER OVER LIMIT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
+XO1S LIMIT BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 40 nA, as the comparator buffers
 XO2P OA UNDER VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ series pfet, wider to match the nfet
 XO3P STOP NRDY OA VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ series pfet, wider to match the nfet
 XO2N STOP UNDER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04 $ minimum
