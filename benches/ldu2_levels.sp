@@ -242,6 +242,9 @@ else
   echo "v_stop_second = $&v_stop_second"
 end
 let stop_margin_second = v_stop_second - v_close_second
+if v_stop_second gt 9
+  let stop_margin_second = -none
+end
 echo "stop_margin_second = $&stop_margin_second"
 meas tran gap_end find gap at=603.23u
 if (gap_max gt 0.5) and (gap_end lt 0.5)

@@ -64,6 +64,15 @@ XB3 OUT OUTB VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=
 XB4 OUT OUTB LIMIT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ minimum
 XB6 LIMIT2 BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ 4 x XT1, 40 nA
 
+* fast path while boosted
+* LOAD carries the REF side of the pair, so its mirror lifts OUTB as soon as the tap falls through REF,
+* without waiting for SECOND to swing a threshold below VSTORE.
+XQ1_1 QUICK LOAD VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ as XM3
+XQ1_2 QUICK LOAD VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
+XQ2 OUTB BOOST QUICK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ switch
+XQ3 OUTB LATE QSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ switch
+XQ4 QSINK BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ half the boosted tail, so the path trips where the pair balances
+
 * output low until the reference is ready
 * The inputs sit at the rail while REF is held up, and the outputs would float at mid-rail into the
 * latch. The hold only fights a starved pull-down.
