@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: typ test unit signoff corners mc matching records layout model datasheet clean
+.PHONY: typ test unit signoff corners mc matching records first_burst layout model datasheet clean
 
 # Whole circuit at typical
 typ:
@@ -49,6 +49,17 @@ records:
 	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --schematic --samples 0 || exit 1; done
+
+# Whole circuit from an empty storage to its first burst, one ngspice for each corner
+BURST_CORNERS := tt ss_cold ff_hot
+first_burst:
+	@mkdir -p build
+	for corner in $(BURST_CORNERS); do \
+	  $(RECORDS) first_burst --corner $$corner --schematic --samples 0 --out build/first_burst/$$corner \
+	    > build/first_burst_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(BURST_CORNERS); do head -n 1 build/first_burst_$$corner.log; done
+	$(PYTHON) -m harvest.plot build/first_burst/tt/spec/first_burst/tt/first_burst.txt build/first_burst_tt.png
 
 layout model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1

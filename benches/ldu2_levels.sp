@@ -74,6 +74,12 @@ else
   echo "v_open_zero = $&v_open_zero"
 end
 
+let stop_margin_zero = v_stop_zero - v_close_zero
+if v_stop_zero gt 9
+  let stop_margin_zero = -none
+end
+echo "stop_margin_zero = $&stop_margin_zero"
+
 * dip below the working range and back to 2.2 V, no closure
 meas tran gap_dip max gap from=182.2u to=210u
 let dip_closes = gap_dip gt 0.5
@@ -110,6 +116,12 @@ else
   let v_open_climb = 0
   echo "v_open_climb = $&v_open_climb"
 end
+
+let stop_margin_climb = v_stop_climb - v_close_climb
+if v_stop_climb gt 9
+  let stop_margin_climb = -none
+end
+echo "stop_margin_climb = $&stop_margin_climb"
 
 * ready and idle current at 2.6 V, switch open
 meas tran nrdy_idle max v(xldu2.nrdy) from=235u to=250u
