@@ -195,6 +195,76 @@ Early closure after a dip below the working range (open)
    latched, and it comes back from below. The levels bench reads such an early closure as the fast
    closing level. This is not fixed yet and stands on the pending list.
 
+Missing clock stop read as a margin
+   ``ldu2_levels`` set the stop level to 3.6 V when STOP never asserted, so ``stop_margin`` passed on a
+   missing stop, although STOP is all that bounds the storage at -5 dBm. A missing stop now prints
+   9.99 V and a margin of -9.99 V. With the latch's stop input tied to VSS in a copy
+   (``tests/faults/stop_tied_low.patch``), the row ``ldu2_stop`` read 9.99 V at all five corners.
+
+Storage drained before LDU2 was ready
+   From an empty storage, with VRECT held at 0.96 V and the VCO and pump running (a trial deck of the
+   second half alone, tt), the storage rose to 2.32 V and fell back to 2.03 V within 4 us. LDU2 drew
+   2.7 uA on average and up to 5.9 uA there, against 1.5 uA from the pump. Until the reference is
+   ready REF is held at the storage, so the comparator inputs sit at the rail and the close and stop
+   outputs floated at 1.1 to 1.5 V into the latch's unstarved 5 V inverters. LDU2 alone, charged
+   through 4 Mohm from 3.6 V, stalled at 1.92 V for the same reason. The comparator outputs are now held
+   low until ready, the stop input inverter is starved to 40 nA, and the open input inverter is gone
+   (the open comparator's inverted output resets the latch).
+
+Ready came late and REF settled for tens of us
+   In the same trial ready came only at 2.75 V, REF then settled from 2.7 V over about 20 us and the
+   first closure came at 3.9 V with no clock stop. On the levels bench at tt, REF still moved from 0.96
+   to 1.14 V during a 20 us hold at 2.2 V, stood at 1.33 V after a 1 V/us fall, and the climb from 2.2 V
+   at 0.1 V/us closed at 3.37 V and reopened at 1.87 V with no stop by 3.6 V. The 20 Mohm degeneration
+   resistors carry about 50 fF to their body at each end, which on a 1 V/us edge is several times the
+   10 nA branch current, and S3 carried 80 fF to VSS. The degeneration resistors now sit over the
+   storage well (body at VSTORE), each output pfet has its own 20 Mohm, PG is coupled to VSTORE by
+   100 fF and BIASN carries 0.5 pF. REF stays within 1.15 to 1.24 V over the whole levels bench at tt.
+
+Comparators too slow for a burst
+   A mirror-loaded first stage lets FIRST swing to the rail, and the comparator at 170 nA reopened the
+   switch about 150 mV late on a 1 V/us fall. The first stage now has diode loads with a bleed of an
+   eighth of the tail, and while the switch is closed a mirror of the REF-side diode lifts the open
+   comparator's output directly, against half of its 330 nA boosted tail. The close comparator still
+   closes about 0.2 V late at +0.3 V/us (3.10 V against 2.89 V slow, tt).
+
+Compensation off by one percent
+   The capacitive ratios of the ladder, measured from the 1 V/us falls at tt, were 0.6454 at the open
+   tap and 0.3906 at the close tap against resistive ratios of 0.6548 and 0.3962, so each fast edge left
+   a tap error that decayed with the ladder's 25 us. The capacitors are sized from the measured ratios
+   (open 0.6567 against 0.6505 before the last trim, then 708 fF).
+
+Reopening in the closing sag
+   Closing into the 20 pF MCU decoupling sags the 10 pF storage by 0.6 V and the 1 kohm source refills
+   it within tens of ns. With the boosted sink switched together with the tail, the open comparator
+   fired in that recovery and the switch reopened at once. The boosted sink now follows BOOST through
+   5 Mohm and 50 fF.
+
+Levels read across a 100 ns step
+   With a 100 ns step limit the fast openings moved by up to 0.1 V between solver settings; a 5 ns run of
+   the same climb at tt opened at 1.66 V where the 100 ns run read 1.74 to 1.83 V. The levels bench holds
+   the step short with 10 ns corners on an unconnected node through each 1 V/us fall.
+
+Early closure after a dip, closed
+   The ready flag is no longer latched, so LDU2 reports not ready while the storage is below its working
+   range, holds REF up and settles it from above on the way back. With the reference's new PSRR, a
+   1 V/us fall no longer upsets the ready comparison. The levels bench runs the dip to 1.2 V and the
+   return from 1.5 V in every sample (``dip_closes``, ``back_closes``).
+
+LDU2 current (open)
+   On the levels bench the open, closed and stopped states draw 228, 713 and 699 nA at tt, 388, 1188 and
+   1167 nA at ff_hot, with a highest 1 us mean of about 5 uA at either. The closed state drew 2.0 uA at
+   ff_hot in the first cut. The open state is above the 150 nA budget because the reference has four
+   20 Mohm branches more than before and the comparators carry bleeds and a second-stage sink.
+
+Fast openings at the corners (open)
+   At ss_cold the opening on a 1 V/us fall came only below 1.5 V (the bench reads 0) on the rise from
+   empty, the fast cycle and the second burst, and the rise from empty closed at 3.36 V. At ff_hot the
+   climb from 2.2 V reopened at 1.57 V. Attempts that ended there: a 30 fF lead capacitor on FIRST
+   (false closures on the 0.3 V/us return from 1.5 V), a 5 Mohm filter on the reset (openings 60 mV
+   later), the fast path without its switch and at twice the size (2 uA open at ff_hot), and the fast
+   path with no boosted second-stage sink (early closures on the return).
+
 Whole circuit
 -------------
 
