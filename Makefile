@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff corners mc matching records discontinuous crossings layout model datasheet clean
+.PHONY: typ test unit signoff corners mc matching records discontinuous crossings first_burst layout model datasheet clean
 
 # Whole circuit at typical
 typ: layout
@@ -67,6 +67,17 @@ layout:
 	rm -f build/layout/rect_core.gds
 	$(MAGIC) layout/rect_core.tcl </dev/null >build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	@test -s build/layout/rect_core.gds || { cat build/layout.log; echo "make layout: no GDS written" >&2; exit 1; }
+
+# Whole circuit from an empty storage to its first burst, one ngspice for each corner
+BURST_CORNERS := tt ss_cold ff_hot
+first_burst:
+	@mkdir -p build
+	for corner in $(BURST_CORNERS); do \
+	  $(RECORDS) first_burst --corner $$corner --schematic --samples 0 --out build/first_burst/$$corner \
+	    > build/first_burst_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(BURST_CORNERS); do head -n 1 build/first_burst_$$corner.log; done
+	$(PYTHON) -m harvest.plot build/first_burst/tt/spec/first_burst/tt/first_burst.txt build/first_burst_tt.png
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
