@@ -16,7 +16,7 @@ XMFB IBF IBF 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 xreplica_slow VRS ENS 0 en_replica
 XMSB IBS IBS 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.save v(VRF) v(ENF) v(VRS) v(ENS)
+.save v(VRF) v(ENF) v(VRS) v(ENS) v(xfast.vref) v(xfast.nrdy) v(xslow.vref) v(xslow.nrdy)
 .control
 set num_threads=1
 tran 5n 116u
@@ -26,6 +26,35 @@ let dfast = v(ENF) - 0.5*v(VRF) - 0.2
 let dslow = v(ENS) - 0.5*v(VRS) - 0.2
 meas tran v_enable_fast find v(VRF) when dfast=0 rise=1 from=6u
 meas tran v_enable find v(VRS) when dslow=0 rise=1 from=105u
+
+* reference ready: NRDY low for good and VREF within 10 mV of its settled value, from VRECT at 0.8 V.
+* On the 100 us ramp VREF is compared with itself 4 us later, which takes out its supply slope.
+let t_ready_fast = 99
+let t_ready_slow = 99
+let t_vref_fast = 99
+let ready_us = 99
+meas tran t_cross_fast when v(VRF)=0.8 rise=1
+meas tran t_cross_slow when v(VRS)=0.8 rise=1
+meas tran vref_end_fast find v(xfast.vref) at=5.9u
+let settle_fast = abs(v(xfast.vref) - vref_end_fast) - 0.01
+meas tran t_vref_fast when settle_fast=0 fall=last from=0 to=6u
+let nrdy_fast = v(xfast.nrdy) - 0.5*v(VRF)
+let nrdy_slow = v(xslow.nrdy) - 0.5*v(VRS)
+meas tran t_ready_fast when nrdy_fast=0 fall=last from=0 to=6u
+meas tran t_ready_slow when nrdy_slow=0 fall=last from=0 to=105u
+let t_slow_1 = t_cross_slow + 1u
+let t_slow_5 = t_cross_slow + 5u
+meas tran vref_slow_1 find v(xslow.vref) at=$&t_slow_1
+meas tran vref_slow_5 find v(xslow.vref) at=$&t_slow_5
+let ready_fast_us = 1e6*(max(t_ready_fast, t_vref_fast) - t_cross_fast)
+let ready_slow_us = max(0, 1e6*(t_ready_slow - t_cross_slow))
+if abs(vref_slow_5 - vref_slow_1) > 0.01
+  let ready_slow_us = 99
+end
+let ready_us = max(ready_fast_us, ready_slow_us)
+echo ready_fast_us = $&ready_fast_us
+echo ready_slow_us = $&ready_slow_us
+echo ready_us = $&ready_us
 
 * rising crossings before the final rise, on a 10 ns grid
 linearize dfast dslow

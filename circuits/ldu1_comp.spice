@@ -1,18 +1,27 @@
 * LDU1 comparator: NMOS pair, cross-coupled loads for hysteresis, OUT high when INP > INN
-.subckt ldu1_comp VDD INP INN PBIAS BOOST OUT VSS
+.subckt ldu1_comp VDD INP INN PBIAS ARM BOOST KICK OUT VSS
 
 * input pair and tail
 XM1 A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um2, offset against tap loading
 XM2 B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=2 ad=0.49 as=0.49 pd=4.26 ps=4.26 $ 4 x reference, about 20 nA for a short delay
+XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 x diode, always on
 
 * local bias diode
 * Each comparator makes its own NBIAS from a PBIAS copy, so the boost switch kicks this node and not the core.
 XMBP NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 x reference, small gate on PBIAS
 XMBN NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* rise kick
+* KICK follows VDD while EN is low, so on a fast rise this cap drives C dV/dt into the bias diode
+* and raises the tail several times. It never couples a fall while EN is high.
+XCK KICK NBIAS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
+
+* armed tail while ARM is high
+XMTA TAIL NBIAS TA VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=2 ad=1.22 as=1.22 pd=8.8 ps=8.8 $ 10 x diode more
+XMSA TA ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * boosted tail while BOOST is high
-XMTB TAIL NBIAS TB VSS sky130_fd_pr__nfet_01v8_lvt w=5.88 l=2 nf=2 ad=0.85 as=1.71 pd=6.5 ps=13 $ 14 x reference more
+XMTB TAIL NBIAS TB VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=2 nf=2 ad=1.04 as=2.07 pd=7.8 ps=15.6 $ 17 x diode more
 XMSW TB BOOST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads, cross-coupled pair 1.1 x the diodes for a few mV of hysteresis
