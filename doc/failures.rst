@@ -107,6 +107,34 @@ Measure named after a node
    A ``.meas`` result named like a node (nrdy) shadowed ``v(nrdy)`` and made later measures fail. No
    measure is named after a node.
 
+Fast on-level blocked by the off comparator
+   On a 1 V/us rise at tt the first cut's off comparator released RESET 0.26 us after its tap crossed
+   VREF and the on comparator took another 0.26 us, so EN came only at the top of the 1.25 V ramp
+   (``v_on_fast`` 1.246 V against ``v_on`` 1.150 V, ``signoff sim`` of ``ldu1_levels``, schematic). A
+   ramp that stops at 1.25 V also hides a late enable, so the fast ramps now run on to 1.45 V. Both
+   comparators now run an armed tail (11 x their bias diode) while EN is low, the on comparator's
+   bias diode gets a 20 fF kick from ENB on rises, and the latch's logic devices are 0.15 um long with
+   an RC of 0.1 us on its rail instead of 0.25 us. After a 1 us dip to 0.7 V the on path now takes
+   67 to 91 ns at the five corners.
+
+Rise sensor kept a memory of the last fall
+   A pfet diode with a capacitor to ground, mirrored into the bias diode, sensed the rise rate well,
+   but after a 0.3 V/us fall its node sat high and recovered only through its rest current, so after
+   a dip the on path was 40 ns slower than on a first rise (tt). A faster rest current closed a loop
+   through the bias diode that tripled the idle current (LDU1 alone 0.78 uA at 1.1 V). The kick is now
+   a capacitor from ENB, which follows VRECT only while EN is low.
+
+Kick starved the off comparator
+   With the same kick on the off comparator, the fall of ENB when EN rose pulled its bias diode down
+   by about 0.4 V, and 4 nA took microseconds to restore it, so the off comparator missed the next fall
+   at ss_cold and ss_hot. The off comparator has no kick.
+
+Divider lead moved the slow levels
+   A top divider capacitor 30% over its ratio made both taps lead on fast edges and brought the fast
+   on-level within 8 mV of the slow one at tt, but the lead also acts at 0.1 V/us, where it set EN at
+   1.06 V in the idle bench, and it moved the slow on-level by 28 mV. The capacitor is back at 12% over
+   its ratio.
+
 VCO and pump
 ------------
 
