@@ -4,12 +4,13 @@
 * input pair and tail
 XM1 A INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um2, offset against tap loading
 XM2 B INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 x diode, always on
+XMT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.2 x diode, always on
 
 * local bias diode
 * Each comparator makes its own NBIAS from a PBIAS copy, so the boost switch kicks this node and not the core.
-XMBP NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 x reference, small gate on PBIAS
-XMBN NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The tail devices are short to keep NBIAS near 30 fF, so it charges within the reference's start-up.
+XMBP NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ one core unit
+XMBN NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rise kick
 * KICK follows VDD while EN is low, so on a fast rise this cap drives C dV/dt into the bias diode
@@ -17,11 +18,11 @@ XMBN NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 
 XCK KICK NBIAS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 $ 20 fF
 
 * armed tail while ARM is high
-XMTA TAIL NBIAS TA VSS sky130_fd_pr__nfet_01v8_lvt w=4.2 l=2 ad=1.22 as=1.22 pd=8.8 ps=8.8 $ 10 x diode more
+XMTA TAIL NBIAS TA VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.5 ad=0.61 as=0.61 pd=4.7 ps=4.7 $ 2 x diode more
 XMSA TA ARM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boosted tail while BOOST is high
-XMTB TAIL NBIAS TB VSS sky130_fd_pr__nfet_01v8_lvt w=7.14 l=2 nf=2 ad=1.04 as=2.07 pd=7.8 ps=15.6 $ 17 x diode more
+XMTB TAIL NBIAS TB VSS sky130_fd_pr__nfet_01v8_lvt w=3.35 l=0.5 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ 3.5 x diode more
 XMSW TB BOOST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loads, cross-coupled pair 1.1 x the diodes for a few mV of hysteresis

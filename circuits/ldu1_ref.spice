@@ -1,9 +1,9 @@
-* LDU1 nanoamp reference: beta multiplier, 0.5 V reference, not-ready flag
+* LDU1 nanoamp reference: beta multiplier, 0.5 V fractional bandgap, not-ready flag
 .subckt ldu1_ref VRECT VREF PBIAS IBIAS NRDY VSS
 
-* Settling is gate charge over bias current. With l=8 mirrors, a 22.5 Mohm PTAT string and a 26 um2
-* CTAT device, PBIAS and VREF took 3 us each to settle after start-up, so the PBIAS gates are kept small
-* and the core runs at about 11 nA.
+* Settling is gate charge over bias current, so the PBIAS gates are small units of one size and the
+* core runs at about 11 nA. Every copy of the core current is a whole number of units, which holds the
+* ratios over process where a wider device drifted by 10%.
 
 * beta multiplier core
 * The resistor is poly. A weak-inversion MOS resistor in this loop moved the current by 7 x between
@@ -25,23 +25,30 @@ XCC VRECT SRC sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, half the meas
 * KICK rises with VRECT through the MIM coupling and pulls PBIAS down until VREF comes up and clears it.
 * A clear device mirrored from the core left KICK near 0.2 V for tens of us, and the core current drifted with it.
 * A clear gated by NBIAS held the kick on longer and made the overshoot worse.
-XCKICK VRECT KICK sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 18 fF against about 5 fF of gates
+XCKICK VRECT KICK sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ svt, no leakage into the core once KICK is low
-XMCLR KICK VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gated by VREF, so KICK is held at 0 firmly once the reference is up
+XMCLR KICK VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gated by VREF, so KICK is held at 0 firmly once the reference is up
 
 * reference voltage
-XMP3 VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2.24 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ 1.4 x core current, 15 nA
-XMREF VREF VREF VPT VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ CTAT part, about 0.35 V, small gate on VREF
-* With 10 Mohm this cap gives VREF a 0.6 us time constant, which sets the start-up settling.
-* Without it VREF follows a 0.3 V/us fall of VRECT and the off level drops to 0.7 V, and after a
-* 1 us start-up ramp VREF comes from below far enough to set EN at ff_hot.
-XCF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF filter
-* PTAT part, 15 nA through 4 units, about 0.15 V
-* The former 22.5 Mohm string had 0.1 pF of its own to substrate and a 3 us time constant.
-XRP1 VPT RP1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 $ 2.5 Mohm unit
-XRP2 RP1 RP2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
-XRP3 RP2 RP3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
-XRP4 RP3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+* VREF = VBE Rb/(Ra+Rb) + I3 (Ra || Rb). The PNP's VBE falls 2.3 mV/K and moves little with process,
+* and the PTAT part is the core's n kT/q ln 8 times a resistor ratio, so the slopes cancel at 0.40.
+XMP3A VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ I3, six core units
+XMP3B VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3C VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3D VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3E VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP3F VREF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMP8A VBE PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ PNP feed, two core units
+XMP8B VBE PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2.24 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ1 VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XRA1 VBE RA1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=338 $ Ra, 9.9 Mohm in four
+XRA2 RA1 RA2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=338
+XRA3 RA2 RA3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=338
+XRA4 RA3 VREF VSS sky130_fd_pr__res_xhigh_po_0p35 l=338
+XRB1 VREF RB1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=225 $ Rb, 6.6 Mohm in four
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=225
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=225
+XRB4 RB3 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=225
 
 * bias out to the VCO
 XMP4 IBIAS PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 4 nA, as before
