@@ -135,6 +135,61 @@ Divider lead moved the slow levels
    1.06 V in the idle bench, and it moved the slow on-level by 28 mV. The capacitor is back at 12% over
    its ratio.
 
+On-level spread over process and temperature
+   The first cut's VREF was an lvt VGS (0.358 V at tt) on a PTAT drop (0.158 V) that was too small to
+   cancel its slope. On the slow ramp of ``ldu1_levels`` (schematic, tt corner models at 0, 27 and 70 C
+   and the ss and ff models at 27 C) the process moved the on-level by +89 and -83 mV and temperature by
+   +41 and -63 mV, so ss_cold gave no enable up to 1.25 V. VREF is now a fractional bandgap:
+   VBE of a vertical PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40, 0.559 V at 10 nA and tt, within 4 mV over
+   ss and ff, -2.33 mV/K) through a 0.40 divider, plus six core units of PTAT current into the divider's
+   4 Mohm. VREF at 1.1 V is 0.502 to 0.506 V over the five corners, and ``v_on`` is 1.112 to 1.130 V.
+
+Mirror ratio drifted with process
+   A single 3.2 um wide device for the 3 x copy gave a ratio of 2.84 at tt, 3.12 at ss_cold and 2.65 at
+   ff_hot, which moved VREF by +32 and -30 mV. Every copy of the core current is now a whole number of
+   0.84/2.24 um units, and VREF stays within 4 mV over the corners.
+
+Kick starved the comparators at start-up
+   With 0.42/2 um tail devices, each comparator's bias node carried about 140 fF of gate and charged
+   from 4.6 nA, so on a 1 V/us rise from 0 V the off comparator never released RESET within 3 us
+   (tt). The bias diode now takes one core unit and the tails are 0.5 um long.
+
+Reference not ready within 1 us (open)
+   The reference settles 1.1 to 1.9 us after VRECT passes 0.8 V on the 1 us ramp (``ready_us`` of
+   ``ldu1_startup``, five corners, schematic), against 1 us. The kick drives VREF to 0.65 to 0.87 V and
+   VREF then settles with the core's poles (about 0.3 us each at 11 nA) and its own 4 Mohm node. On a
+   1 V/us rise from 0 V the first enable comes 0.24 to 0.33 V above the slow on-level (``first_on_error``).
+   A 10 fF or 5 fF capacitor from VRECT to PBIAS made the overshoot larger. Twice the VREF branch current
+   halved the node's time constant but raised the peak.
+
+Fast levels with the bandgap reference (open)
+   With the comparators armed and the first cut's reference, ``on_fast_error`` was 69 to 76 mV and
+   ``off_fast_error`` 67 to 85 mV at tt, ff_cold and ff_hot (ss_cold and ss_hot gave no slow on-level).
+   With the bandgap reference they are 167 to 179 mV and 83 to 151 mV at the five corners. The drain
+   junctions of the six VREF copies sit in the VRECT well and push about 3 nA into VREF's 4 Mohm at
+   1 V/us, VREF moves 120 mV per volt of VRECT, which makes the on tap meet it later by a factor of
+   three, and the 11 nA comparator bias diodes slowed the on path to about 110 ns. Arming the tails at
+   3.5 x instead of 2 x brought the on path to 82 ns but LDU1 alone to 346 nA at 1.1 V, which leaves
+   no room in the 400 nW idle budget.
+
+On-level mismatch (open)
+   Three designs were run with 12 mismatch seeds at tt on the slow ramp (schematic, the same ``.option
+   seed`` numbers that ``signoff sim`` uses):
+
+   #. First cut, lvt CTAT device: sigma about 120 mV, 3 of 12 with no enable by 1.25 V (30 samples in
+      ``ldu1_levels``: 20 from 0.93 to 1.23 V and 10 above 1.25 V). Matching one group at a time showed
+      the reference mirrors alone at about 120 mV, the comparator at 37 mV, the PTAT pair at 28 mV and
+      the CTAT device at 11 mV.
+   #. Bandgap reference with 1.9 um2 weak-inversion mirror units: sigma 117 mV, VREF sigma 58 mV, 5 of 12
+      with no enable by 1.25 V. The PTAT part (0.28 V) carries every mirror error in full.
+   #. The same with 7.5 um2 units (1.68/4.48 um): sigma 79 mV, VREF sigma 34 mV, but VREF was still
+      0.36 V high 1 us after VRECT passed 0.8 V and had not settled by 5 us.
+
+   A weak-inversion mirror's error is its threshold offset over n kT/q, so the units would need tens
+   of um2 or 0.1 V of poly degeneration each to reach the 2% the window needs, and either puts the
+   core's poles at microseconds at 11 nA. Meeting both the window and the 1 us ready time needs several
+   times the core current, which the idle budget does not have.
+
 VCO and pump
 ------------
 
