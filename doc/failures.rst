@@ -185,6 +185,9 @@ On-level mismatch (open)
    #. The same with 7.5 um2 units (1.68/4.48 um): sigma 79 mV, VREF sigma 34 mV, but VREF was still
       0.36 V high 1 us after VRECT passed 0.8 V and had not settled by 5 us.
 
+   The bandgap reference as committed, 30 samples in ``ldu1_levels`` at tt (schematic): 12 samples
+   enable at 1.040 to 1.212 V and 18 give no enable by the end of the 1.25 V slow ramp.
+
    A weak-inversion mirror's error is its threshold offset over n kT/q, so the units would need tens
    of um2 or 0.1 V of poly degeneration each to reach the 2% the window needs, and either puts the
    core's poles at microseconds at 11 nA. Meeting both the window and the 1 us ready time needs several
