@@ -62,12 +62,16 @@ XNM S S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.
 XND X S VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 * weakest pull-up the kit allows, sets the trip current
 XPU X VSS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* keeps X at VRECT while VRECT rises fast from zero
-XCX X VRECT sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XPI G X VRECT VRECT sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNI G X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* About 400 uA at full gate. A wider shunt dumps the reservoir faster than the chain can
-* release it, and VRECT then cycles by almost a volt.
-XNS VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sense speed-up. The capacitor and XND's gate divide a fast step on VRECT as the two junctions do
+* at DC, so S follows VRECT without the chain's 150 ns time constant at a few nA.
+XCS S VRECT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* proportional shunt
+* X drives a current into a 1:20 mirror in place of a rail-to-rail inverter. The loop then has one
+* integrator (the reservoir), and the shunt tops out near 250 uA at 1.75 V. No shunt current can flow
+* until VRECT is above a pfet and an nfet threshold, so the clamp cannot latch at start-up.
+XPI G X VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNI G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNS VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.44 as=2.44 pd=17.38 ps=17.38
 
 .ends rect_core

@@ -337,13 +337,13 @@ set x_track 19.5
 set g_track 21.0
 
 place XP1 pfet_01v8 104 $sense_row {w 0.42 l 4 nf 1 guard 1}
-place XPI pfet_01v8 111 $sense_row {w 1 l 0.15 nf 1 guard 1}
+place XPI pfet_01v8 111 $sense_row {w 0.42 l 1 nf 1 guard 1}
 place XPU pfet_01v8_lvt 125 $sense_row {w 0.42 l 20 nf 1 guard 1}
 place XNM nfet_01v8 103 $drive_row {w 0.42 l 1 nf 1 guard 1}
 place XND nfet_01v8 108 $drive_row {w 4.2 l 1 nf 1 guard 1}
-place XNI nfet_01v8 113 $drive_row {w 0.42 l 0.15 nf 1 guard 1}
-place XNS nfet_01v8 140 $drive_row {w 4 l 2 nf 1 guard 1}
-place XCX cap_mim_m3_1 146 24 {w 2 l 2}
+place XNI nfet_01v8 113 $drive_row {w 0.42 l 0.5 nf 1 guard 1}
+place XNS nfet_01v8 140 $drive_row {w 8.4 l 0.5 nf 1 guard 1}
+place XCS cap_mim_m3_1 146 24.5 {w 3 l 3}
 
 foreach {name side} {XP1 top XPI top XPU top XNM bottom XND bottom XNI bottom XNS bottom} {
     pad_fill $name $side
@@ -370,24 +370,26 @@ to_track 108 [gate_tip XND top] $s_track
 
 to_track [stub XND right] $drive_row $x_track
 to_track 111 [gate_tip XPI bottom] $x_track
-to_track 113 [gate_tip XNI top] $x_track
 to_track [stub XPU right] $sense_row $x_track
 
 to_track [stub XPI right] $sense_row $g_track
 to_track [stub XNI right] $drive_row $g_track
+# XNI's gate joins XPI's drain via on metal1, because a via of its own would sit too close
+vwire metal1 113 [gate_tip XNI top] $g_track
+hwire metal1 112.7 113.15 $g_track
 to_track 140 [gate_tip XNS top] $g_track
 
 to_track 130 [gate_tip XPU bottom] $vss_y
 to_track [stub XNS right] $drive_row $vrect_y
 
-hwire metal2 102.84 108.16 $s_track
-hwire metal2 109.54 145.36 $x_track
-hwire metal2 112.115 140.16 $g_track
+hwire metal2 102.84 145.36 $s_track
+hwire metal2 109.54 136.36 $x_track
+hwire metal2 112.54 140.16 $g_track
 
-# comparator capacitor, X on the top plate and VRECT on the bottom plate
-rect metal4 144.8 19.28 145.6 23.5
-via3 145.2 $x_track
-via2 145.2 $x_track
+# sense capacitor, S on the top plate and VRECT on the bottom plate
+rect metal4 144.8 17.78 145.6 23.5
+via3 145.2 $s_track
+via2 145.2 $s_track
 rect metal3 146.2 25.0 147.2 [expr {$vrect_y + 0.3}]
 via2 146.7 $vrect_y
 
