@@ -57,19 +57,21 @@ XCIN RFIN VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
 XP1 S S VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNM S S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* current comparator and driver
+* current comparator
 * ten times the chain current against the pull-up, short L so S stays fast
 XND X S VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 * weakest pull-up the kit allows, sets the trip current
 XPU X VSS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Sense speed-up. The capacitor and XND's gate divide a fast step on VRECT as the two junctions do
-* at DC, so S follows VRECT without the chain's 150 ns time constant at a few nA.
+* At a few nA the chain alone would let S lag VRECT by about 150 ns. This capacitor and the gates on S
+* divide a fast move of VRECT about as the two junctions do at DC, so S follows it at once.
 XCS S VRECT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* proportional shunt
-* X drives a current into a 1:20 mirror in place of a rail-to-rail inverter. The loop then has one
-* integrator (the reservoir), and the shunt tops out near 250 uA at 1.75 V. No shunt current can flow
-* until VRECT is above a pfet and an nfet threshold, so the clamp cannot latch at start-up.
+* shunt driver and 1:20 mirror
+* X is a high-gain node that integrates the comparator's current error. XPI's source on VRECT adds a
+* proportional path beside it, so the loop settles where a rail-to-rail inverter made it a relaxation
+* oscillator. A capacitor from X to VRECT would cancel that path, so there is none.
+* No shunt current flows until VRECT is above a pfet and an nfet threshold, so the clamp can't latch
+* at start-up.
 XPI G X VRECT VRECT sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI G G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNS VRECT G VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.44 as=2.44 pd=17.38 ps=17.38

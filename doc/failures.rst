@@ -67,6 +67,24 @@ Minimum metal area in the first drawn core
    Leaving out the unused gate contact (topc 0 or botc 0) was tried first, but it moves the device inside
    its cell, so the script's contact positions no longer held.
 
+Clamp loop cycled at the slow corner
+   On the extracted core at ss_cold, ``signoff sim signoff/gotjoule.toml clamp`` showed the clamp as a
+   relaxation oscillator. VRECT rose to 1.742 V, the shunt emptied the reservoir to 1.40 V in about 20 ns,
+   and the cycle repeated every 350 ns (ripple 332 mV, overshoot 166 mV). The schematic core at tt held a
+   48 mV limit cycle at about 14 MHz, and only ff_hot settled (extracted, ripple 6.3 mV). The inverter
+   switched the 400 uA shunt fully on against 40 to 80 uA of core current, so VRECT fell at about 16 V/us
+   into the 20 pF reservoir, while the sense node lagged VRECT by about 150 ns by hand (0.3 uS of junction
+   conductance at 10 nA against 40 fF of gate) and the comparator node integrated the error on tens of
+   fF. The inverter is now a pfet that feeds a 1:20 nfet mirror, whose source on VRECT gives the loop a
+   proportional path beside the integrating comparator node.
+
+   With the mirror alone, the schematic clamp settled at ss_cold (ripple 6.8 mV, overshoot 15.7 mV), but
+   at ff_cold VRECT rose to 1.762 V at start-up, 42 mV over the level it settled at. The capacitor from
+   the comparator node to VRECT partly cancelled the proportional path, and the sense node still lagged.
+   That capacitor is gone, and a 3 x 3 um MIM from VRECT to the sense node now divides a fast move of
+   VRECT as the junctions do. The schematic then gives 1.658 V, 6.0 mV overshoot and 4.2 mV ripple at
+   ss_cold, and 1.627 V, 5.5 mV and 4.6 mV at tt.
+
 LDU1
 ----
 
