@@ -75,8 +75,8 @@ Clamp loop cycled at the slow corner
    switched the 400 uA shunt fully on against 40 to 80 uA of core current, so VRECT fell at about 16 V/us
    into the 20 pF reservoir, while the sense node lagged VRECT by about 150 ns by hand (0.3 uS of junction
    conductance at 10 nA against 40 fF of gate) and the comparator node integrated the error on tens of
-   fF. The inverter is now a pfet that feeds a 1:20 nfet mirror, whose source on VRECT gives the loop a
-   proportional path beside the integrating comparator node.
+   fF. The inverter is now a pfet that feeds a 1:20 nfet mirror. The pfet's source on VRECT gives the
+   loop a proportional path beside the integrating comparator node.
 
    With the mirror alone, the schematic clamp settled at ss_cold (ripple 6.8 mV, overshoot 15.7 mV), but
    at ff_cold VRECT rose to 1.762 V at start-up, 42 mV over the level it settled at. The capacitor from
@@ -84,6 +84,8 @@ Clamp loop cycled at the slow corner
    That capacitor is gone, and a 3 x 3 um MIM from VRECT to the sense node now divides a fast move of
    VRECT as the junctions do. The schematic then gives 1.658 V, 6.0 mV overshoot and 4.2 mV ripple at
    ss_cold, and 1.627 V, 5.5 mV and 4.6 mV at tt.
+   On the extracted core (``signoff sim signoff/gotjoule.toml clamp --samples 0``) the highest VRECT is
+   1.762 V at ff_cold, the overshoot at most 18.0 mV (ss_cold) and the ripple at most 5.9 mV (ff_hot).
 
 LDU1
 ----
