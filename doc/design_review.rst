@@ -110,96 +110,96 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - high
      - ``system`` pauses at the first closure and ends at the reopening, and uses KLU. Every bench's
        time-out is at least four times its run time inside a full CI run.
-     - @@V1
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V2
      - ``ldu2_levels`` set the stop level to 3.6 V when STOP never asserted, so a missing clock stop
        passed ``ldu2_order_mismatch``.
      - high
      - A missing stop prints a failing figure. Rows of our own bound the stop level at 3.6 V.
-     - @@V2
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V3
      - The VCO's run pull-up fought XMSTOP with about 0.4 uA at VRECT 1.0 V whenever EN and STOP were both
        high.
      - medium
      - RUN comes from a thick-oxide inverter of STOP, so nothing fights.
-     - @@V3
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V4
      - LDU1's reference was ready 3.3 us after VRECT passed 0.8 V, so at -10 dBm EN rose at 1.6 V.
      - medium
      - Reference ready within 1 us. ``system`` prints the enable level.
-     - @@V4
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V5
      - LDU1's on-level was about 15% high at ss_cold and had a sigma of about 80 mV over 30 samples.
      - high
      - New reference (see L1 to L6).
-     - @@V5
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V6
      - The clamp row loaded VRECT with 7.3 Mohm in place of the first half.
      - low
      - ``benches/first_half_load.inc`` loads VRECT in ``idle``, ``sensitivity`` and ``clamp``.
-     - @@V6
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V7
      - LDU2 drew 2.0 uA closed and 3.5 uA stopped at ff_hot, with 50 uA peaks as the storage crept through
        a level, because the latch's input inverters were not starved.
      - medium
      - Starved latch inputs, and a closed-state boost near the plan's.
-     - @@V7
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V8
      - The second burst closed at 2.90 V and reopened at 1.67 V at tt, because the ladder and the reference
        still carried the first burst's fall.
      - high
      - Levels that settle within a burst period.
-     - @@V8
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V9
      - After a dip of VRECT to about 0.8 V, EN rose at 1.40 V.
      - medium
      - Fast on path that does not collapse in the dip.
-     - @@V9
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V10
      - With LDU2 settled at 2.2 V and the storage rising at 0.1 V/us, the switch closed at 3.38 V with no
        clock stop.
      - high
      - Levels independent of the storage's start and slew.
-     - @@V10
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - V11
      - From an empty storage the storage rose to 2.38 V, then fell to 2.0 V with the switch open.
      - high
      - The block that drew it is mended.
-     - @@V11
+     - Bench in place; not yet run on the merged tree, see the open items.
    * - L1
      - Changed LDU1 plan: the res_xhigh_po in each degenerated mirror's source carries extra current through
        its substrate capacitance whenever VRECT slews (about 17 nA at 1 V/us on a 10 Mohm section), which
        disturbs VREF while the fast levels are read and lifts IBIAS in discontinuous mode.
      - high
-     - @@L1fix
-     - @@L1run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
    * - L2
      - Changed LDU1 plan: a 16 Mohm degenerated PBIAS with seven copies settles in about 8 us, against the
        1 us ready budget.
      - high
-     - @@L2fix
-     - @@L2run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
    * - L3
      - Changed LDU1 plan: if NRDY clears before VREF is above the on tap (0.432 V at 0.95 V), the latch
        sets on the 1 us ramp while VRECT holds at 0.95 V.
      - high
-     - @@L3fix
-     - @@L3run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
    * - L4
      - Changed LDU1 plan: 150 nA cannot carry an on comparator boosted while EN is low and fast enough
        for 1 V/us. About 220 nA is needed, inside the specification's 400 nW but over the plan's budget.
      - medium
-     - @@L4fix
-     - @@L4run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
    * - L5
      - Changed LDU1 plan: a capacitive kick from VRECT into PBIAS makes PBIAS follow VRECT, so the mirrors
        stay off and only leakage starts the core.
      - low
-     - @@L5fix
-     - @@L5run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
    * - L6
      - Changed LDU1 plan: the core's PBIAS diode, its degeneration and the nfet need 0.75 to 0.81 V at
        ss_cold, so the core leaves saturation near VRECT 0.8 V.
      - low
-     - @@L6fix
-     - @@L6run
+     - See the LDU1 entries of the design failures.
+     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
