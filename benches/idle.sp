@@ -3,8 +3,10 @@ Idle power on VRECT at 1.1 V, latch reset and then set, EN cut at the VCO
 .include benches/matching.inc
 .include benches/first_half_load.inc
 
-* VRECT through 100 ohm: up to 1.1 V from below (reset), then over the on-level and back (set)
-vrect src 0 pwl(0 0 10u 1.05 15u 1.1 45u 1.1 48u 1.3 52u 1.3 55u 1.1 95u 1.1)
+* VRECT through 100 ohm: set at 1.3 V, reset below the off-level, then up to 1.1 V (reset held), then
+* over the on-level and back (set held). The reset state is reached from a settled reference, because a
+* first rise at about 0.1 V/us can set the latch near 0.85 V (a start-up fault listed on its own).
+vrect src 0 pwl(0 0 10u 1.3 14u 1.3 18u 0.75 22u 0.75 27u 1.05 30u 1.1 60u 1.1 63u 1.3 67u 1.3 70u 1.1 110u 1.1)
 rrect src VRECT 100
 
 xcore RFIN VRECT 0 rect_core
@@ -19,11 +21,11 @@ rsto sto VSTORE 10k
 .save i(vrect) v(xload.EN)
 .control
 set num_threads=1
-tran 10n 95u
-meas tran en_reset max v(xload.EN) from=30u to=45u
-meas tran en_set min v(xload.EN) from=75u to=95u
-meas tran i_reset avg i(vrect) from=30u to=45u
-meas tran i_set avg i(vrect) from=75u to=95u
+tran 10n 110u
+meas tran en_reset max v(xload.EN) from=45u to=60u
+meas tran en_set min v(xload.EN) from=90u to=110u
+meas tran i_reset avg i(vrect) from=45u to=60u
+meas tran i_set avg i(vrect) from=90u to=110u
 
 * a state that did not take gives an obviously failing figure
 let p_reset = -1.1*i_reset*1e9

@@ -221,6 +221,16 @@ On-level mismatch (open)
    core's poles at microseconds at 11 nA. Meeting both the window and the 1 us ready time needs several
    times the core current, which the idle budget does not have.
 
+Enable during the reference's start-up dip (open)
+   On a first rise of about 0.1 V/us (0 to 1.05 V in 10 us, tt, schematic) LDU1 set EN at 0.85 V. The
+   start-up kick drives VREF to 0.45 V by 7 us while the core's NBIAS is still at 0.2 V, the kick clears
+   on VREF, and VREF then falls to 0.28 V until the core current catches up near 10 us. NRDY had
+   already cleared, so the on comparator saw the 5/11 tap above VREF and set the latch. The 1 us and
+   100 us ramps of the start-up row miss it. ``ldu1_startup`` now carries a 10 us ramp as its own row
+   (``startup_ramp_10us``, one enable at tt), and the idle bench reaches its reset state from a settled
+   reference. The fix needs a ready flag that follows the core current rather than VREF, or a kick
+   that releases on the core's own state without the overshoot described above.
+
 VCO and pump
 ------------
 
