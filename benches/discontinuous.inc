@@ -11,12 +11,7 @@ cstore VSTORE 0 10p
 rmcu VOUT 0 300k
 cmcu VOUT 0 1p
 
-* stopped pump's stage nodes on the ramp from 1.0 V to the storage
-.ic v(VRECT)=0 v(VSTORE)={v_store0}
-.ic v(xchip.xpump.N1)={1+(v_store0-1)/8} v(xchip.xpump.N2)={1+2*(v_store0-1)/8}
-.ic v(xchip.xpump.N3)={1+3*(v_store0-1)/8} v(xchip.xpump.N4)={1+4*(v_store0-1)/8}
-.ic v(xchip.xpump.N5)={1+5*(v_store0-1)/8} v(xchip.xpump.N6)={1+6*(v_store0-1)/8}
-.ic v(xchip.xpump.N7)={1+7*(v_store0-1)/8}
+.include benches/started_state.inc
 
 .control
 set num_threads=1

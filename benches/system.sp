@@ -15,12 +15,9 @@ cstore VSTORE 0 10p
 rmcu VOUT 0 300k
 cmcu VOUT 0 1p
 
-* Started state: reservoir and first half at 0 V, storage at 2.9 V, and the pump's stage nodes on the
-* ramp from 1.0 V to 2.9 V that a stopped pump leaves. The operating point under these conditions gives
-* LDU2 its settled state at 2.9 V, because the storage has powered it all along.
-.ic v(VRECT)=0 v(VSTORE)=2.9
-.ic v(xchip.xpump.N1)=1.2375 v(xchip.xpump.N2)=1.475 v(xchip.xpump.N3)=1.7125 v(xchip.xpump.N4)=1.95
-.ic v(xchip.xpump.N5)=2.1875 v(xchip.xpump.N6)=2.425 v(xchip.xpump.N7)=2.6625
+* started state
+.param v_store0=2.9
+.include benches/started_state.inc
 
 .control
 set num_threads=1
@@ -68,7 +65,12 @@ let v_open = vecmax(v(VSTORE)*(time eq t_open)) + 99*(1 - ran_open)
 let stops_before_close = vecmax(stopped and (time lt t_close))
 let reached = vecmax(closed and ((v(VSTORE) - v(VOUT)) lt 0.1))
 
-let burst_done = ran_enable and ran_close and reached and ran_open and (v_open ge 1.6) and (v_open le 1.8)
+* a run that did not start from the started state fails every row
+let started = (abs(v(VSTORE)[0] - 2.9) lt 0.01) and (v(xchip.SWN)[0] gt 2.8)
+let ran_close = ran_close and started
+let v_close = v_close + 99*(1 - started)
+
+let burst_done = started and ran_enable and ran_close and reached and ran_open and (v_open ge 1.6) and (v_open le 1.8)
 let t_close_us = t_close*1e6 - 1e6*99*(1 - ran_close)
 let t_enable_us = t_enable*1e6 + 99*(1 - ran_enable)
 let v_enable = vecmax(v(VRECT)*(time eq t_enable)) + 99*(1 - ran_enable)
