@@ -6,6 +6,8 @@
 .ic v(xchip.xpump.N5)={1+5*(v_store0-1)/8} v(xchip.xpump.N6)={1+6*(v_store0-1)/8}
 .ic v(xchip.xpump.N7)={1+7*(v_store0-1)/8}
 
-* LDU2's latch starts open, as a settled LDU2 holds it. Without this the operating point can pick the
-* closed state, or fail to converge and fall back to a pseudo-transient that loses the storage.
+* LDU2's latch starts open and its close comparator below its level, as a storage that rose to v_store0
+* leaves them. Without this the operating point can pick the other side of either hysteresis, or fail to
+* converge and fall back to a pseudo-transient that loses the storage.
 .ic v(xchip.xldu2.xlatch.Q)=0 v(xchip.xldu2.xlatch.QB)={v_store0}
+.ic v(xchip.xldu2.ABOVE_CLOSE)=0 v(xchip.xldu2.BELOW_CLOSE)={v_store0}

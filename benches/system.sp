@@ -23,19 +23,13 @@ cmcu VOUT 0 1p
 set num_threads=1
 save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
 
-* The run pauses at EN, then at the first closure (SWN pulled low), and ends at the reopening (SWN back
-* up with the storage), so it stops soon after the burst at every corner. SWN may sit low before LDU2
-* is ready, so the closure is looked for only after EN. Without these events it runs to 10 us.
-stop when v(xchip.EN) > 0.5
+* The run pauses at the first closure (SWN pulled low) and ends at the reopening (SWN back up with the
+* storage), so it stops soon after the burst at every corner. Without a closure it runs to 10 us.
+stop when v(xchip.SWN) < 1.0
 
 * KLU takes a third less time than the default solver on this netlist, with the same figures
 option klu
 tran 28p 10u 0 28p
-delete all
-stop when v(xchip.SWN) < 1.0
-if vecmax(time) < 9.99e-6
-  resume
-end
 delete all
 stop when v(xchip.SWN) > 1.3
 if vecmax(time) < 9.99e-6
