@@ -108,7 +108,7 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=1500, help="RF cycles a probe")
     parser.add_argument("--v-start", type=float, default=1.2, help="reservoir at the start, V")
     parser.add_argument("--width", type=int, default=1, help="probes run at once in each round")
-    parser.add_argument("--timeout", type=float, default=900.0, help="seconds a probe")
+    parser.add_argument("--timeout", type=float, default=1800.0, help="seconds a probe, a guard only")
     args = parser.parse_args(argv)
 
     circuit = Path(args.circuit).resolve()
