@@ -20,16 +20,22 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, since the drawn core's is short beside the whole circuit's. The logs
+# are printed in turn once all have ended.
 signoff: layout
 	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.code ) & \
+	done; wait
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
-	  code=$${PIPESTATUS[0]}; \
-	  verdict=$$(tail -n 1 build/$$(basename $$config .toml).signoff.log); \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/$$name.signoff.log; \
+	  code=$$(cat build/$$name.signoff.code); \
+	  verdict=$$(tail -n 1 build/$$name.signoff.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$code" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
