@@ -79,7 +79,7 @@ BURST_CORNERS := tt ss_cold ff_hot
 first_burst:
 	@mkdir -p build
 	for corner in $(BURST_CORNERS); do \
-	  $(RECORDS) first_burst --corner $$corner --schematic --samples 0 --out build/first_burst/$$corner \
+	  $(RECORDS) first_burst --corner $$corner --samples 0 --out build/first_burst/$$corner \
 	    > build/first_burst_$$corner.log 2>&1 & \
 	done; wait
 	@for corner in $(BURST_CORNERS); do head -n 1 build/first_burst_$$corner.log; done
