@@ -411,3 +411,19 @@ Sensitivity probe emptied the reservoir
    The first probes started every node but VRECT at 0 V, so the pump's diodes and the LDU1 start-up drew
    about 9 pC from the reservoir in the first 170 ns and the search found -8.7 dBm at ss_cold. The probe
    now starts from the operating point with the reservoir, the core's stage nodes and the storage held.
+
+Started state lost at the operating point
+   In a fresh-clone CI run four of the five ``system`` corners stopped at once, because SWN was below
+   1.0 V at t = 0. With the reservoir at 0 V the operating point failed its gmin and source stepping and
+   fell back to a pseudo-transient, which ignores ``.ic`` and left the storage at 0.41 V (tt). Where it
+   did converge, it could also pick LDU2's latch closed. The started state now lives in one include,
+   ``benches/started_state.inc``, which also holds LDU2's latch open and its close comparator below its
+   level. The operating point then converges by gmin stepping, and ``system`` fails every row when the
+   storage or SWN did not start at 2.9 V.
+
+Closure before the pump ran (open)
+   With the started state holding, the switch still closed 0.2 us into the tt run, from 2.9 V, before EN
+   rose. LDU2's static closing level is 2.866 V at tt and 2.845 V at ss_cold (``ldu2_startup``
+   ``v_close_static``), below the 2.9 V at which the started state leaves the storage, so a settled LDU2
+   closes at once. At ff_cold, where it is 2.957 V, the run behaves as planned: EN at 1.457 us and
+   1.475 V, closure at 2.374 us and 3.014 V, reopening at 1.690 V (14.3 CPU minutes).
