@@ -54,6 +54,7 @@ matching: layout
 	$(PYTHON) -m harvest.tune
 
 RECORDS := signoff sim benches/records.toml
+# rect_boost reads each device's threshold by its schematic name, which the extraction renumbers.
 records: layout
 	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --samples 0 || exit 1; done
