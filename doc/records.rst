@@ -167,3 +167,71 @@ after 3.5 us. LDU2 misses at ss_cold (no fast opening, no second burst, a closin
 the storage rises from 0 V at 20 mV/us) and in its open-state current. The VCO draws 6.4 uA from VRECT with
 its clock stopped at fast and hot, which is leakage of its lvt drivers. These misses are listed in the
 open items.
+
+Gate boosts, clamp current, VCO and pump
+----------------------------------------
+
+``make records``. The gate boosts come from the rectifier's schematic (``rect_boost`` at commit 55a3830,
+``--schematic``, because it reads each device's threshold by its schematic name), the rest from the
+extracted core or from blocks that have no layout (``clamp_dc`` and ``vco_pump`` at commit 8d4a0fb).
+
+Each compensating gate's boost is kept below its device's threshold, so that no stage conducts
+backwards. The smallest margin (threshold less boost, at -14 dBm with VRECT held at 1.2 V) is 0.224 V
+at ss_cold (third stage) and 0.039 V at ff_hot (first stage, XV1). Every margin is positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core current at 1.1 V, RFIN grounded
+     - at 1.2 V
+     - VRECT at 50 uA
+     - VCO
+     - Pump into 3.0 V, VRECT 1.0 V
+     - Efficiency
+     - VCO current, clock stopped
+   * - tt
+     - 13.7 nA
+     - 35.6 nA
+     - 1.615 V
+     - 5.70 MHz
+     - 1.41 uA
+     - 29.5%
+     - 1.47 uA
+   * - ss_cold
+     - 2.3 nA
+     - 7.2 nA
+     - 1.655 V
+     - 2.43 MHz
+     - 0.51 uA
+     - 29.7%
+     - 0.67 uA
+   * - ss_hot
+     - 30.0 nA
+     - 72.4 nA
+     - 1.474 V
+     - 5.49 MHz
+     - 1.40 uA
+     - 29.5%
+     - 1.58 uA
+   * - ff_cold
+     - 12.9 nA
+     - 33.8 nA
+     - 1.724 V
+     - 5.86 MHz
+     - 1.49 uA
+     - 28.9%
+     - 1.67 uA
+   * - ff_hot
+     - 139 nA
+     - 292 nA
+     - 1.535 V
+     - 6.43 MHz
+     - 1.78 uA
+     - 22.9%
+     - 6.77 uA
+
+The core current with RFIN grounded is the clamp and the rectifier's reverse leakage together, since the
+clamp's branches can't be told apart on the extracted core. At ff_hot it reaches 292 nA at 1.2 V, close
+to the whole of LDU1's budget, and the VCO draws 1.5 to 6.8 uA from VRECT with its clock stopped, which
+is leakage of its lvt drivers. Both load the reservoir while the storage is full.
