@@ -171,9 +171,9 @@ open items.
 Gate boosts, clamp current, VCO and pump
 ----------------------------------------
 
-``make records``. The gate boosts come from the rectifier's schematic (``rect_boost`` at commit 55a3830,
+``make records``. The gate boosts come from the rectifier's schematic (``rect_boost`` at commit 9ae5a1a,
 ``--schematic``, because it reads each device's threshold by its schematic name), the rest from the
-extracted core or from blocks that have no layout (``clamp_dc`` and ``vco_pump`` at commit 8d4a0fb).
+extracted core or from blocks that have no layout (``clamp_dc`` and ``vco_pump`` at commit 43eba01).
 
 Each compensating gate's boost is kept below its device's threshold, so that no stage conducts
 backwards. The smallest margin (threshold less boost, at -14 dBm with VRECT held at 1.2 V) is 0.224 V
