@@ -51,24 +51,42 @@ let none = 9.99
 meas tran gap_start find gap at=1u
 meas tran gap_max max gap from=1u to=180u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
+  let t_close_zero = -1
   meas tran t_close_zero when gap=0.5 rise=1 from=1u to=180u
-  meas tran v_close_zero find v(source) at=t_close_zero
+  if t_close_zero lt 0
+    let v_close_zero = none
+    echo "v_close_zero = $&v_close_zero"
+  else
+    meas tran v_close_zero find v(source) at=t_close_zero
+  end
 else
   let v_close_zero = none
   echo "v_close_zero = $&v_close_zero"
 end
 meas tran over_max max over from=1u to=180u
 if over_max gt 0
+  let t_stop_zero = -1
   meas tran t_stop_zero when over=0 rise=1 from=1u to=180u
-  meas tran v_stop_zero find v(source) at=t_stop_zero
+  if t_stop_zero lt 0
+    let v_stop_zero = none
+    echo "v_stop_zero = $&v_stop_zero"
+  else
+    meas tran v_stop_zero find v(source) at=t_stop_zero
+  end
 else
   let v_stop_zero = none
   echo "v_stop_zero = $&v_stop_zero"
 end
 meas tran gap_end find gap at=182.1u
 if (gap_max gt 0.5) and (gap_end lt 0.5)
+  let t_open_zero = -1
   meas tran t_open_zero when gap=0.5 fall=1 from=180u to=182.1u
-  meas tran v_open_zero find v(source) at=t_open_zero
+  if t_open_zero lt 0
+    let v_open_zero = 0
+    echo "v_open_zero = $&v_open_zero"
+  else
+    meas tran v_open_zero find v(source) at=t_open_zero
+  end
 else
   let v_open_zero = 0
   echo "v_open_zero = $&v_open_zero"
@@ -94,24 +112,42 @@ echo "back_closes = $&back_closes"
 meas tran gap_start find gap at=210u
 meas tran gap_max max gap from=210u to=224u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
+  let t_close_climb = -1
   meas tran t_close_climb when gap=0.5 rise=1 from=210u to=224u
-  meas tran v_close_climb find v(source) at=t_close_climb
+  if t_close_climb lt 0
+    let v_close_climb = none
+    echo "v_close_climb = $&v_close_climb"
+  else
+    meas tran v_close_climb find v(source) at=t_close_climb
+  end
 else
   let v_close_climb = none
   echo "v_close_climb = $&v_close_climb"
 end
 meas tran over_max max over from=210u to=224u
 if over_max gt 0
+  let t_stop_climb = -1
   meas tran t_stop_climb when over=0 rise=1 from=210u to=224u
-  meas tran v_stop_climb find v(source) at=t_stop_climb
+  if t_stop_climb lt 0
+    let v_stop_climb = none
+    echo "v_stop_climb = $&v_stop_climb"
+  else
+    meas tran v_stop_climb find v(source) at=t_stop_climb
+  end
 else
   let v_stop_climb = none
   echo "v_stop_climb = $&v_stop_climb"
 end
 meas tran gap_end find gap at=226.1u
 if (gap_max gt 0.5) and (gap_end lt 0.5)
+  let t_open_climb = -1
   meas tran t_open_climb when gap=0.5 fall=1 from=224u to=226.1u
-  meas tran v_open_climb find v(source) at=t_open_climb
+  if t_open_climb lt 0
+    let v_open_climb = 0
+    echo "v_open_climb = $&v_open_climb"
+  else
+    meas tran v_open_climb find v(source) at=t_open_climb
+  end
 else
   let v_open_climb = 0
   echo "v_open_climb = $&v_open_climb"
@@ -140,8 +176,15 @@ echo "leak_na = $&leak_na"
 meas tran gap_start find gap at=250u
 meas tran gap_max max gap from=250u to=450u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
+  let t_close = -1
   meas tran t_close when gap=0.5 rise=1 from=250u to=450u
-  meas tran v_close find v(source) at=t_close
+  if t_close lt 0
+    let t_close = 450u
+    let v_close = none
+    echo "v_close = $&v_close"
+  else
+    meas tran v_close find v(source) at=t_close
+  end
 else
   let t_close = 450u
   let v_close = none
@@ -150,13 +193,30 @@ end
 meas tran over_max max over from=250u to=460u
 meas tran over_end find over at=565u
 if (over_max gt 0) and (over_end lt 0)
+  let t_stop = -1
   meas tran t_stop when over=0 rise=1 from=250u to=460u
-  meas tran v_stop find v(source) at=t_stop
+  if t_stop lt 0
+    let t_stop = 460u
+    let v_stop = none
+    echo "v_stop = $&v_stop"
+  else
+    meas tran v_stop find v(source) at=t_stop
+  end
+  let t_release = -1
   meas tran t_release when over=0 fall=1 from=$&t_stop to=565u
-  meas tran v_release find v(source) at=t_release
+  if t_release lt 0
+    let t_release = 460u
+    let v_release = 0
+    echo "v_release = $&v_release"
+  else
+    meas tran v_release find v(source) at=t_release
+  end
   let stop_hysteresis = v_stop - v_release
   echo "stop_hysteresis = $&stop_hysteresis"
   let stop_margin = v_stop - v_close
+  if v_stop gt 9
+    let stop_margin = -none
+  end
 else
   let t_stop = 460u
   let t_release = 460u
@@ -168,8 +228,14 @@ echo "stop_margin = $&stop_margin"
 meas tran gap_top find gap at=460u
 meas tran gap_end find gap at=565u
 if (gap_top gt 0.5) and (gap_end lt 0.5)
+  let t_open = -1
   meas tran t_open when gap=0.5 fall=1 from=460u to=565u
-  meas tran v_open find v(source) at=t_open
+  if t_open lt 0
+    let v_open = 0
+    echo "v_open = $&v_open"
+  else
+    meas tran v_open find v(source) at=t_open
+  end
 else
   let v_open = 0
   echo "v_open = $&v_open"
@@ -220,16 +286,28 @@ echo "drop_mv = $&drop_mv"
 meas tran gap_start find gap at=590u
 meas tran gap_max max gap from=590u to=593u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
+  let t_close_fast = -1
   meas tran t_close_fast when gap=0.5 rise=1 from=590u to=593u
-  meas tran v_close_fast find v(source) at=t_close_fast
+  if t_close_fast lt 0
+    let v_close_fast = none
+    echo "v_close_fast = $&v_close_fast"
+  else
+    meas tran v_close_fast find v(source) at=t_close_fast
+  end
 else
   let v_close_fast = none
   echo "v_close_fast = $&v_close_fast"
 end
 meas tran gap_end find gap at=594.9u
 if (gap_max gt 0.5) and (gap_end lt 0.5)
+  let t_open_fast = -1
   meas tran t_open_fast when gap=0.5 fall=1 from=593u to=594.9u
-  meas tran v_open_fast find v(source) at=t_open_fast
+  if t_open_fast lt 0
+    let v_open_fast = 0
+    echo "v_open_fast = $&v_open_fast"
+  else
+    meas tran v_open_fast find v(source) at=t_open_fast
+  end
 else
   let v_open_fast = 0
   echo "v_open_fast = $&v_open_fast"
@@ -239,16 +317,28 @@ end
 meas tran gap_start find gap at=594.9u
 meas tran gap_max max gap from=594.9u to=601.23u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
+  let t_close_second = -1
   meas tran t_close_second when gap=0.5 rise=1 from=594.9u to=601.23u
-  meas tran v_close_second find v(source) at=t_close_second
+  if t_close_second lt 0
+    let v_close_second = none
+    echo "v_close_second = $&v_close_second"
+  else
+    meas tran v_close_second find v(source) at=t_close_second
+  end
 else
   let v_close_second = none
   echo "v_close_second = $&v_close_second"
 end
 meas tran over_max max over from=594.9u to=601.23u
 if over_max gt 0
+  let t_stop_second = -1
   meas tran t_stop_second when over=0 rise=1 from=594.9u to=601.23u
-  meas tran v_stop_second find v(source) at=t_stop_second
+  if t_stop_second lt 0
+    let v_stop_second = none
+    echo "v_stop_second = $&v_stop_second"
+  else
+    meas tran v_stop_second find v(source) at=t_stop_second
+  end
 else
   let v_stop_second = none
   echo "v_stop_second = $&v_stop_second"
@@ -260,8 +350,14 @@ end
 echo "stop_margin_second = $&stop_margin_second"
 meas tran gap_end find gap at=603.23u
 if (gap_max gt 0.5) and (gap_end lt 0.5)
+  let t_open_second = -1
   meas tran t_open_second when gap=0.5 fall=1 from=601.23u to=603.23u
-  meas tran v_open_second find v(source) at=t_open_second
+  if t_open_second lt 0
+    let v_open_second = 0
+    echo "v_open_second = $&v_open_second"
+  else
+    meas tran v_open_second find v(source) at=t_open_second
+  end
 else
   let v_open_second = 0
   echo "v_open_second = $&v_open_second"
