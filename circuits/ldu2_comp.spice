@@ -31,13 +31,15 @@ XT3 BOOSTED BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 p
 * XM5 carries twice the FIRST current against a sink that copies the tail in every mode, so it trips
 * near the balance of the pair. SECOND falls on the full sink current, which makes a falling
 * crossing the fast one.
+* With EXTRA high the sink also carries twice the bleed. A sink of only the tail tripped with TAP 18 mV
+* (tt) to 29 mV (ss_hot) below REF, and that offset set most of the temperature spread of the close level.
 XM5_1 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ 2 x XM4
 XM5_2 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XM5_3 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XM5_4 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XM6 SECOND BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ as XT1
 XM10 SECOND EXTRA ADDSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.25 pd=2 ps=2 $ switch on top, keeps SECOND light
-XM9 ADDSINK BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 ad=0.9 as=0.9 pd=4.2 ps=4.2 $ as XT4
+XM9 ADDSINK BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ XT4 plus twice the bleed, 40 nA
 XM8 SECOND LATE SINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ switch on top
 
 * late boost of the sink

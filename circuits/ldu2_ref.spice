@@ -10,7 +10,7 @@ XD2 VSTORE S2 VSTORE sky130_fd_pr__res_xhigh_po_0p35 l=2712 $ 20 Mohm
 XP2 PG PG S2 VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ matches XP1
 XCP VSTORE PG sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
 XN1 BIASN BIASN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 32 um2, its offset sets most of the PTAT error
-XN2 PG BIASN SOURCE VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 nf=4 ad=1.2 as=1.2 pd=4 ps=4 $ K = 8 gives about 117 mV, short and folded to keep PG light
+XN2 PG BIASN SOURCE VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=2.4 as=2.4 pd=8 ps=8 $ K = 8, L where REF moves least from ss to ff, folded to keep PG light
 XR1 SOURCE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=1585 $ 11.7 Mohm, 117 mV at 10 nA
 
 * output branch at four times the core current
