@@ -32,7 +32,7 @@ XT3 BOOSTED BOOST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 p
 * near the balance of the pair. SECOND falls on the full sink current, which makes a falling
 * crossing the fast one.
 * With EXTRA high the sink also carries twice the bleed. A sink of only the tail tripped with TAP 18 mV
-* (tt) to 29 mV (ss_hot) below REF, and that offset set most of the temperature spread of the close level.
+* (tt) to 29 mV (ss_hot) below REF, an offset that grew with temperature and pulled the hot close level down.
 XM5_1 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ 2 x XM4
 XM5_2 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2
 XM5_3 SECOND FIRST VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5 ad=0.3 as=0.3 pd=2.2 ps=2.2

@@ -2,8 +2,8 @@
 .subckt ldu2_ladder VSTORE STOP STOPB TOPEN TCLOSE TSTOP VSS
 
 * segments, 7.4 kohm/um at 0.35 um
-* The close tap holds the static closing level at about 2.96 V at the lowest corner (ff_hot), so a
-* storage settled at the 2.9 V started state never closes the switch. The stop tap keeps the stop about
+* The close tap holds the static closing level at about 2.95 V at the lowest corner (ff_hot), so a
+* storage settled at the 2.9 V started state does not close the switch. The stop tap keeps the stop about
 * 0.15 V above the close on the slow ramp. The open tap sits where the whole circuit at -10 dBm opens,
 * with the storage falling at about 0.4 V/us.
 XR1 RISE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=5168 $ 0.3811 of the ladder, stop tap

@@ -389,6 +389,74 @@ Fast openings at the corners (open)
    later), the fast path without its switch and at twice the size (2 uA open at ff_hot), and the fast
    path with no boosted second-stage sink (early closures on the return).
 
+Closing level below the started state
+   On the quasi-static ramp of ``ldu2_startup`` the switch closed at 2.866 V at tt, 2.845 V at ss_cold
+   and 2.957 V at ff_cold, and the slow ramp of ``ldu2_levels`` closed at 2.784 V at ss_hot. A storage
+   settled at 2.9 V therefore closed the switch 0.2 us into the whole-circuit run at tt, before the
+   pump had run. Moving the close tap alone was not enough, because the static level spread by about
+   0.2 V over the corners and the fast closings would have gone above 3.25 V. A trial deck with a
+   2 mV/us ramp found two causes of the spread. The close comparator tripped with its tap 18 mV (tt) to
+   29 mV (ss_hot) below REF, because the second-stage sink copied the tail but not the bleed on FIRST.
+   REF itself ran from 1.153 V at ss_hot to 1.217 V at ff_cold, because the K = 8 device of the core
+   loop was 2 um long against 8 um for XN1. At 8 um the order turned over (1.186 V at ff_hot to
+   1.248 V at ss_cold), and at 4 um REF stays within 1.185 to 1.211 V. The sink now carries twice the
+   bleed while EXTRA is high (the close and stop comparators), the K = 8 device is 16/4 um, the close tap
+   is at 0.3977 of the ladder and the stop tap at 0.3811. The open comparator keeps its old balance,
+   since it runs with EXTRA low. ``ldu2_startup`` now closes on the quasi-static ramp at 2.947 V
+   (ff_hot) to 3.023 V (ss_cold), and the slow ramp of ``ldu2_levels`` closes at 2.960 V (ff_hot) to
+   3.035 V (ss_cold) with the stop 0.154 to 0.166 V above. The whole-circuit bench was not run on
+   this change, so the missing early closure there is not yet shown. The open-state current at
+   ss_cold went from 143 to 152 nA, over the 150 nA row, most likely because REF and the currents
+   mirrored from BIASN are about 2 % higher there.
+
+Close comparator late on a fast rise
+   On a 0.3 V/us rise from 2.6 V at tt (trial deck) the close tap crossed REF at 2.98 V, but the
+   switch closed only at 3.13 V. At 40 nA the second stage needs about 0.7 us to lift SECOND from about
+   0.8 V to the buffer threshold, which sits near VSTORE less 0.8 V. The close tap's capacitive divider
+   is now 0.10 above its resistive ratio, so the tap leads a fast rise by a tenth of the rise and the
+   lead dies away with the ladder's time constant. In trials on the old reference, with close taps of
+   0.3810 and 0.3825, this brought the fast closing level of ``ldu2_levels`` at tt from 3.311 to
+   3.221 V. The return from 1.5 V to 2.6 V still gives no closure at any corner. A weak nfet from
+   VSTORE, switched by EXTRA, that holds SECOND about a threshold below VSTORE (0.42/1 um) brought the
+   fast level at tt from 3.101 to 3.032 V, but the fast openings and second bursts then failed at tt,
+   ss_hot and ff_hot, which may be the sensitivity described below. The same nfet at 1/0.5 um in all
+   three comparators lowered the static level by 60 mV at ff_hot, and no closure of the levels bench
+   was read. Neither clamp is kept.
+
+Closing level from an empty storage (open)
+   On the rise from empty at 20 mV/us ``ldu2_levels`` still closes late, at 3.435 V at ss_cold and
+   3.293 V at ss_hot (3.363 and 3.192 V before, when every level at ss_hot sat about 0.1 V lower). The reference reports ready late (2.18 V at tt and 2.55 V at ss_cold on a trial deck), and
+   REF then settles from above for tens of microseconds. Until ready the start-up pulls PG down, and
+   PG climbs back with only the current of the degenerated diode XP2, against XCP and the gates of six
+   10 um2 pfets. A 10 Mohm start-up resistor (XRK) brought the ss_hot level to 3.231 V and the ss_cold
+   level to 3.349 V, but in the same run the second-burst opening and the opening after the rise from
+   empty at ff_hot fell below 1.6 V. Output and mirror pfets 4 um long instead of 10 um
+   brought the ss_cold level to 3.316 V, but moved the static level at ff_cold and ff_hot up to about
+   3.2 V. Neither is kept. The fast closing level at ss_cold (3.281 V) is also above 3.25 V. That
+   burst follows the dip to 1.5 V, below LDU2's working range, and whether REF had settled by then was
+   not checked.
+
+Fast openings move with small changes (open)
+   The fast openings at tt, ss_hot and ff_hot come 0.07 to 0.17 us before the bench's 1 V/us fall
+   ends at 1.6 V. With the stop tap 0.5 % lower (0.3792 instead of 0.3811), ``v_open_fast`` read
+   1.808 V at tt and no opening at ss_hot and ff_hot, and with the 10 Mohm start-up resistor above
+   ``v_open_second`` read 1.528 V at ff_hot. In the kept state every fast and second-burst opening is
+   within 1.6 to 1.8 V. At ss_cold the fast, second-burst and from-empty openings now come at 1.734,
+   1.714 and 1.794 V, the second burst closes at 3.238 V, and the dip to 1.2 V at ss_hot no longer
+   closes the switch. The opening after the rise from empty at ff_hot reads 1.528 V (1.650 V before),
+   and this is not mended.
+
+Level spread over mismatch samples (open)
+   In 30 mismatch samples of ``ldu2_levels`` at tt the slow closing level runs from 2.671 V to no
+   closure by 3.6 V. It is below 2.9 V in 8 samples and outside 2.75 to 3.25 V in 11, and the stop
+   comes below the close in 14. The same run before the changes above gave 10, 9 and 9 such samples,
+   and also 3 dip and 2 return closures, which are now gone. In sample 14 the fast opening was not found in
+   its window, so signoff reported every mismatch row of the bench as not measured. The likely cause
+   is the comparators' second stage, whose 0.25 um2 pfet diodes and mirrors and 0.5 um2 tail and sink
+   mirrors run in weak inversion, where a few mV of threshold offset move a current by tens of percent.
+   Four times the area (pfets 1/1 um, nfet mirrors at L 2 um) made the fast closing level 0.18 V
+   later at tt and lost every fast opening at all five corners, so it is not kept.
+
 Whole circuit
 -------------
 
