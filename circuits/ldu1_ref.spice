@@ -1,4 +1,4 @@
-* LDU1 nanoamp reference: beta multiplier, 0.5 V fractional bandgap, not-ready flag
+* LDU1 nanoamp reference: beta multiplier, 0.5 V fractional bandgap, start-up feed, not-ready flag
 .subckt ldu1_ref VRECT VREF PBIAS IBIAS NRDY VSS
 
 * Settling is gate charge over bias current, so the PBIAS gates are small units of one size and the
@@ -28,6 +28,29 @@ XCC VRECT SRC sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, half the meas
 XCKICK VRECT KICK sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 XMKICK PBIAS KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ svt, no leakage into the core once KICK is low
 XMCLR KICK VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gated by VREF, so KICK is held at 0 firmly once the reference is up
+
+* start-up feed into NBIAS
+* On a rise of about 0.1 V/us the kick above fired while NBIAS was still near 0.2 V, and VREF fell to
+* about 0.26 V after it cleared. This feed starts charging NBIAS once VRECT passes 0.4 to 0.6 V, so the
+* core is near its operating point when the kick fires and VREF settles from above. Both switches open
+* as soon as the core's P side carries current.
+XCFEED FEED_OFF VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, above the two switch gates, so FEED_OFF stays low on a rise
+XMFEEDCLR FEED_OFF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about one core unit of current on a fifth of its gate, because gate load on PBIAS slowed the settling
+XMFEEDLEAK FEED_OFF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage pull-down, holds FEED_OFF low at DC
+XRFEED1 VRECT FEED1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 $ eight 2.5 Mohm units, at most about 30 nA into NBIAS
+XRFEED2 FEED1 FEED2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED3 FEED2 FEED3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED4 FEED3 FEED4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED5 FEED4 FEED5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED6 FEED5 FEED6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED7 FEED6 FEED7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED8 FEED7 FEED_TOP VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+* The resistors sit on the VRECT side, since their parasitics on NBIAS slowed the core after a fast kick.
+* A single lvt switch leaked enough at ff_hot to raise VREF by about 20 mV. With two in series and their
+* middle node grounded while the feed is off, the lower one is reverse-biased.
+XMFEEDA FEED_MID FEED_OFF FEED_TOP VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lvt and twice minimum width, so the feed is strong enough at ss_cold
+XMFEEDSINK FEED_MID FEED_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, carries only the upper switch's leakage
+XMFEEDB NBIAS FEED_OFF FEED_MID VRECT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as the upper switch
 
 * reference voltage
 * VREF = VBE Rb/(Ra+Rb) + I3 (Ra || Rb). The PNP's VBE falls 2.3 mV/K and moves little with process,
