@@ -85,5 +85,5 @@ XMN5 RDY NBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd
 XMN6 NRDY RDY NRG VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near 0.4 V against the pull-up
 XMN7 NRG VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, off at VREF 0.1 V, on at 0.4 V
 XMP6 NRDY RDY VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds NRDY high while the core is off
-XMP7 NRDY PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.7 nA pull-up sets the trip point
+XMP7 NRDY PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 3.4 nA pull-up sets the trip point, on half the gate of l=6 to lighten PBIAS
 .ends ldu1_ref
