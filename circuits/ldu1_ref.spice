@@ -37,14 +37,12 @@ XMCLR KICK VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd
 XCFEED FEED_OFF VSS sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ 10 fF, above the two switch gates, so FEED_OFF stays low on a rise
 XMFEEDCLR FEED_OFF PBIAS VRECT VRECT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about one core unit of current on a fifth of its gate, because gate load on PBIAS slowed the settling
 XMFEEDLEAK FEED_OFF VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ leakage pull-down, holds FEED_OFF low at DC
-XRFEED1 VRECT FEED1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 $ eight 2.5 Mohm units, at most about 30 nA into NBIAS
+XRFEED1 VRECT FEED1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340 $ six 2.5 Mohm units, at most about 40 nA into NBIAS
 XRFEED2 FEED1 FEED2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
 XRFEED3 FEED2 FEED3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
 XRFEED4 FEED3 FEED4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
 XRFEED5 FEED4 FEED5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
-XRFEED6 FEED5 FEED6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
-XRFEED7 FEED6 FEED7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
-XRFEED8 FEED7 FEED_TOP VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
+XRFEED6 FEED5 FEED_TOP VSS sky130_fd_pr__res_xhigh_po_0p35 l=340
 * The resistors sit on the VRECT side, since their parasitics on NBIAS slowed the core after a fast kick.
 * A single lvt switch leaked enough at ff_hot to raise VREF by about 20 mV. With two in series and their
 * middle node grounded while the feed is off, the lower one is reverse-biased.
