@@ -231,6 +231,64 @@ Enable during the reference's start-up dip (open)
    reference. The fix needs a ready flag that follows the core current rather than VREF, or a kick
    that releases on the core's own state without the overshoot described above.
 
+Start-up feed against the dip after the kick
+   The dip above comes from the order in which the core starts. The kick pulls PBIAS down, so the six
+   VREF copies lift VREF past the clear level of XMCLR while NBIAS, which carries the large gate of the
+   8 x device, is still near 0.2 V. When the kick clears, the core current falls back to what NBIAS
+   supports and VREF follows it down. A start-up feed now charges NBIAS from VRECT through 15 Mohm and
+   two lvt switches once VRECT passes about 0.4 V (tt) to 0.6 V (ss_cold), so the core is close to its
+   operating point when the kick fires and VREF settles from above. A small PBIAS copy opens the feed as
+   soon as the P side carries current. The middle node of the two switches is grounded while the feed is
+   off, which leaves the lower switch reverse-biased. The not-ready pull-up XMP7 is now 3 um long
+   instead of 6 um, which halves its gate on PBIAS and speeds the settling after the kick.
+
+   The figures below are from ``signoff sim`` with ``--samples 0`` (schematic). Before the change,
+   ``enables_10us`` was 1 at all five corners of ``ldu1_startup``.
+
+   =======  ============  ===========  =============  ============  =============  ===========  ========
+   Corner   enables_10us  enables_1us  enables_100us  v_enable (V)  ready_us (us)  before (us)  v_on (V)
+   =======  ============  ===========  =============  ============  =============  ===========  ========
+   tt       0             0            0              1.126         1.18           1.11         1.123
+   ss_cold  0             0            0              1.130         1.15           1.15         1.121
+   ss_hot   0             0            0              1.134         1.81           1.85         1.130
+   ff_cold  0             0            0              1.116         1.14           1.91         1.113
+   ff_hot   0             0            0              1.127         0.93           1.82         1.125
+   =======  ============  ===========  =============  ============  =============  ===========  ========
+
+   ``v_on`` is from ``ldu1_levels``, and ``before`` is ``ready_us`` of the design before the change.
+   ``idle`` gives 352.9 nW at tt against 350.6 nW before, and the difference comes from the shorter XMP7.
+   ``ldu1_ready`` stays open at four corners. The extra gates on NBIAS and PBIAS cost a few mV in
+   ``ldu1_levels``: ``on_fast_error`` is 0.172 to 0.183 V and ``off_fast_error`` 0.086 to 0.150 V at the
+   five corners. ``first_on_error`` at ff_hot rose from 0.244 V to 0.310 V, and is 0.313 to 0.327 V at
+   the other corners.
+
+   Copies of the configured ``ldu1_startup`` deck with the 10 us rise changed to 3, 6 and 20 us gave
+   no enable at the five corners. The design before the change enabled on the 3 and 6 us rises at
+   ss_cold and ff_hot, and a feed through 20 Mohm still enabled on them at ss_cold.
+
+   These versions failed on the way. Each was run at the corner named in a copy of the start-up deck
+   without signoff's ngspice settings, whose figures differ slightly from those of ``signoff sim``.
+
+   #. A ready flag that compares an NBIAS copy with a PBIAS copy. Near the operating point the two
+      differ by a nanoamp or less, so the flag moved slowly, released while the on comparator's output
+      was still high, and EN came on the 10 us ramp at ff_cold and ff_hot.
+   #. A feed through one lvt switch. Its leakage at ff_hot raised VREF by about 20 mV. A 2 um long
+      switch leaked less but was too weak at ss_cold, and EN came there on the 10 us ramp.
+   #. The feed resistors on the NBIAS side. Their parasitics slowed the core, and ``ready_fast_us``
+      rose to 2.6 to 2.9 us at tt.
+   #. A feed coupled from VRECT through a capacitor. It had no leakage, but on the 1 us ramp it drove
+      NBIAS past its final value and ``ready_fast_us`` rose to about 2.3 us at tt.
+   #. The feed alone, with the kick removed. PBIAS follows VRECT up through its gates and came down
+      slowly through the degenerated 8 x device, and EN came on the 1 us ramp at tt.
+   #. A full PBIAS unit (0.84/2.24 um) as the release device cost about 0.3 us of ready time at tt,
+      because every gate on PBIAS slows the settling after the kick. A 0.42/0.5 um device released the
+      feed too early at ff_hot, and EN came on the 10 us ramp. The committed device is 0.42/1 um.
+
+   Not run: ``ldu1_levels`` with 30 mismatch samples, the system bench, the discontinuous-mode runs and
+   the crossings. A restart shortly after VRECT collapses was not simulated. FEED_OFF can then be left
+   near a diode drop above ground, with only the leakage of XMFEEDLEAK to pull it down, so the feed
+   would start later on such a restart.
+
 VCO and pump
 ------------
 
