@@ -235,3 +235,78 @@ The core current with RFIN grounded is the clamp and the rectifier's reverse lea
 clamp's branches can't be told apart on the extracted core. At ff_hot it reaches 292 nA at 1.2 V, close
 to the whole of LDU1's budget, and the VCO draws 1.5 to 6.8 uA from VRECT with its clock stopped, which
 is leakage of its lvt drivers. Both load the reservoir while the storage is full.
+
+Discontinuous mode at -14 dBm
+-----------------------------
+
+``make discontinuous`` at commit 2bf6dca: the whole circuit at -14 dBm for 12 us, from an empty
+reservoir, with the storage from 0 V (empty) and from 2.9 V (full), at tt, ss_cold, ss_hot and ff_hot. It
+took 309 CPU minutes for the eight runs. This commit has the earlier LDU1 and LDU2, before the start-up
+feed of LDU1's reference and before LDU2's closing level was raised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - EN rises, falls
+     - First EN
+     - Lowest VRECT with EN high
+     - Smallest stage step at the end
+     - Storage at the end
+   * - empty, tt
+     - 4, 3
+     - 2.80 us
+     - **0.804 V**
+     - 0.59
+     - 0.834 V
+   * - empty, ss_cold
+     - 1, 0
+     - 4.07 us
+     - 0.896 V
+     - 0.25
+     - 0.605 V
+   * - empty, ss_hot
+     - 3, 2
+     - 3.59 us
+     - **0.781 V**
+     - **-0.15**
+     - 0.690 V
+   * - empty, ff_hot
+     - 4, 3
+     - 2.39 us
+     - **0.668 V**
+     - 0.88
+     - 0.910 V
+   * - full, tt
+     - 1, 0
+     - 2.81 us
+     - 0.864 V
+     - 0.19
+     - 2.373 V
+   * - full, ss_cold
+     - 1, 0
+     - 4.08 us
+     - 0.959 V
+     - 0.03
+     - 2.151 V
+   * - full, ss_hot
+     - 3, 2
+     - 3.60 us
+     - **0.825 V**
+     - 0.20
+     - 2.091 V
+   * - full, ff_hot
+     - 4, 3
+     - 2.29 us
+     - **0.705 V**
+     - 0.86
+     - 1.918 V
+
+The stage step is each stage's share of VRECT against a third of it, so 1 is an even split and a value
+near or below 0 is a collapsed stage. Bold figures miss what the run is for: VRECT stays at or above
+0.85 V while EN is high, and no stage collapses. LDU1 cycles EN at tt, ss_hot and ff_hot and stays
+enabled in continuous mode at ss_cold, but VRECT falls to 0.67 to 0.83 V before the off comparator
+releases, because the fast off-level lies 0.08 to 0.15 V below the slow one (``ldu1_off_fast``). At
+ss_hot from an empty storage the first stage collapsed by the end of the run. From 2.9 V the storage
+fell to 1.9 to 2.4 V, because the switch closed into the MCU load at once: LDU2's static closing level
+was 2.85 to 2.96 V at this commit, below the started storage. These misses stay in the open items.
