@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, against the specification alone, by working concrete cases
 through it by hand. Each finding is a fault with a failing case. A second review of the same plan added two
 cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
-the circuit, and the bench or run that covers it. Status is as of the schematic runs named in the last
-column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the circuits of commit
-55d51cf, unless another command is named.
+the circuit, and the bench or run that covers it. Each status names the run that made its figures, a
+``signoff sim`` run of the bench at the commit named, or a recorded run of the design records.
+Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d51cf.
 
 .. list-table::
    :header-rows: 1
@@ -24,34 +24,34 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - Compensated divider: res_xhigh_po ladder at about 40 nA, MIM capacitors across the sections in the
        tap ratios (``ldu1_div``).
      - ``ldu1_levels`` fast ramps (1 V/us up, 0.3 V/us down) and ``tap_lag_mv``. The taps follow within
-       5.0 to 6.7 mV at every corner, but the fast levels differ from the slow ones by 65 to 178 mV
-       (comparator delay at nanoamp bias), against 20 mV. Open.
+       about 7 mV, but the fast on-level lies 0.17 to 0.18 V and the fast off-level 0.09 to 0.15 V from the
+       slow ones at the five corners (schematic, commit a851560), against 0.1 V. Open.
    * - R2
      - At -14 dBm with EN high the pump pulls the reservoir down at up to 0.4 V/us, and a slow off path lets
        VRECT sag below what the pump needs.
      - high
      - The off comparator's tail is boosted while EN is high (``ldu1_comp`` BOOST).
-     - Recorded run at -14 dBm in discontinuous mode (storage from 0 V and 2.9 V, tt, ss_cold, ff_hot).
-       Not run yet.
+     - ``make discontinuous`` at tt, ss_cold, ss_hot and ff_hot (design records, commit 2bf6dca): VRECT
+       falls to 0.67 to 0.83 V before EN releases at tt, ss_hot and ff_hot, and a stage collapsed at
+       ss_hot from an empty storage. Open.
    * - R3
      - A stack of three thin-oxide diodes and a shunt gate moves about 0.6 V over the corners, more than the
        window between leakage at 1.2 V (ff_hot) and full current at 1.75 V (ss_cold).
      - high
      - Two junctions of higher drop (a long pfet and an nfet diode) ahead of a current comparator and a
        shunt nfet (``rect_core``).
-     - ``clamp`` at every corner: 1.546 to 1.736 V at -5 dBm. ``clamp_dc`` (``make records``) gave 94 nA
-       at 1.2 V at ff_hot on the core before its gate stage changed; not rerun since. Met on the clamp
-       row.
+     - ``clamp`` at every corner on the extracted core (fresh-clone CI, see the README). ``clamp_dc`` in the
+       design records: the whole core draws 2.3 to 139 nA at 1.1 V and 7.2 to 292 nA at 1.2 V (ff_hot) with
+       RFIN grounded. Met on the clamp row, with the ff_hot leakage open.
    * - R4
      - LDU2's ladder lags 1 to 2 us at the bench storage's slew, so the switch closes past 3.25 V and reopens
        only by brown-out. STOP can assert before the reference is ready.
      - high
      - MIM compensation of the ladder, boosted open comparator while the switch is closed, STOP and the
        latch held safe until the reference is ready.
-     - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. The fast closing level is 0.15 to
-       0.24 V above the slow one, against the 0.1 V budget, which is missed, but ``system``
-       closes at 3.10 to 3.18 V and reopens at 1.62 to 1.77 V at every corner, by the open comparator.
-       Partly met.
+     - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. After the closing level was raised
+       (commit ee0e211) the fast closing level is 3.04 to 3.28 V at the five corners, over 3.25 V at
+       ss_cold. Open at ss_cold.
    * - R5
      - The model's time to closure integrates static tables and misses the latencies, an error of 50% or
        more.
@@ -77,16 +77,15 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - medium
      - The gate stage is loaded by an lvt pfet diode in its own n-well. The boosts are kept below the
        threshold.
-     - ``rect_boost`` (``make records``) at ss_cold and ff_hot, on the core as it now stands: every
-       margin positive at ss_cold (0.20 to 0.41 V), but XV1 at ff_hot, -14 dBm, is 25 mV past its
-       threshold since the gate stage's detector became a pfet. Open.
+     - ``rect_boost`` (``make records``, commit 9ae5a1a, schematic): every margin is positive, the
+       smallest 0.039 V (XV1 at ff_hot, -14 dBm). Met.
    * - R9
      - At -14 dBm an eight-stage pump takes nine times its output from VRECT, so LDU2's quiescent current
        decides whether the storage rises at all.
      - medium
      - LDU2 at 150 nA with the switch open, boost only while closed.
-     - ``ldu2_levels`` idle current 96 to 171 nA at 2.8 V (ff_hot over budget). The -14 dBm model run is
-       not built yet. Open.
+     - ``ldu2_levels`` open-state current 152 to 406 nA at the five corners (commit ee0e211), against
+       150 nA. The -14 dBm model run is not built. Open.
    * - S1
      - At -5 dBm the clock restarts after STOP with a 1.75 V swing, so a reversed thin-oxide pump device
        sees about 3.1 V.
@@ -110,62 +109,73 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
      - high
      - ``system`` pauses at the first closure and ends at the reopening, and uses KLU. Every bench's
        time-out is at least four times its run time inside a full CI run.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``system`` ends at the reopening, with the started state in ``benches/started_state.inc``. At tt
+       (commit d6112fe) it took 17.6 CPU minutes on a loaded machine. CI's wall time and each bench's CPU
+       time are in the README.
    * - V2
      - ``ldu2_levels`` set the stop level to 3.6 V when STOP never asserted, so a missing clock stop
        passed ``ldu2_order_mismatch``.
      - high
      - A missing stop prints a failing figure. Rows of our own bound the stop level at 3.6 V.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - A level that is never crossed prints 9.99 V (closing, stop) or 0 V (opening), and a missing stop a
+       margin of -9.99 V. The 30 tt samples now print a figure each (commit e7788bf and later), and the
+       planted fault stop_tied_low fails ``ldu2_stop``. Met as a bench, the mismatch rows stay open.
    * - V3
      - The VCO's run pull-up fought XMSTOP with about 0.4 uA at VRECT 1.0 V whenever EN and STOP were both
        high.
      - medium
      - RUN comes from a thick-oxide inverter of STOP, so nothing fights.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``vco_pump`` prints ``i_stop_ua``: 0.67 to 1.67 uA at four corners and 6.8 uA at ff_hot (design
+       records, commit 43eba01). XMRUN no longer fights, the rest is lvt driver leakage. Open.
    * - V4
      - LDU1's reference was ready 3.3 us after VRECT passed 0.8 V, so at -10 dBm EN rose at 1.6 V.
      - medium
      - Reference ready within 1 us. ``system`` prints the enable level.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu1_startup`` ready time 0.93 to 1.81 us (commit a851560), and ``system`` enables at 1.50 V at tt,
+       about 0.38 V above the slow on-level (goal ``enable_error_tt_v``). Open.
    * - V5
      - LDU1's on-level was about 15% high at ss_cold and had a sigma of about 80 mV over 30 samples.
      - high
      - New reference (see L1 to L6).
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu1_on`` 1.113 to 1.130 V at the five corners (commit a851560), met. The 30-sample row is out
+       of reach after three recorded attempts (design failures, LDU1).
    * - V6
      - The clamp row loaded VRECT with 7.3 Mohm in place of the first half.
      - low
      - ``benches/first_half_load.inc`` loads VRECT in ``idle``, ``sensitivity`` and ``clamp``.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``idle``, ``clamp`` and the sensitivity probe include ``benches/first_half_load.inc``. Met.
    * - V7
      - LDU2 drew 2.0 uA closed and 3.5 uA stopped at ff_hot, with 50 uA peaks as the storage crept through
        a level, because the latch's input inverters were not starved.
      - medium
      - Starved latch inputs, and a closed-state boost near the plan's.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu2_levels`` prints each state's current and the peak. Closed 481 to 1201 nA at the five
+       corners (commit ee0e211), against 500 nA. Open.
    * - V8
      - The second burst closed at 2.90 V and reopened at 1.67 V at tt, because the ladder and the reference
        still carried the first burst's fall.
      - high
      - Levels that settle within a burst period.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu2_levels`` second burst: at tt it closes at 3.113 V and opens at 1.747 V, but the second
+       stop does not fire by 3.5 V at ss_cold and ss_hot, and 15 of 30 tt samples miss the second
+       closing window (commit ee0e211). Open.
    * - V9
      - After a dip of VRECT to about 0.8 V, EN rose at 1.40 V.
      - medium
      - Fast on path that does not collapse in the dip.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu1_levels`` ``on_fast_error`` 0.17 to 0.18 V (commit a851560). Open.
    * - V10
      - With LDU2 settled at 2.2 V and the storage rising at 0.1 V/us, the switch closed at 3.38 V with no
        clock stop.
      - high
      - Levels independent of the storage's start and slew.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``ldu2_levels`` climb from 2.2 V: closing 2.99 to 3.12 V at the five corners, met. From 0 V at
+       20 mV/us the closing level is 3.29 V at ss_hot and 3.44 V at ss_cold (commit ee0e211). Open.
    * - V11
      - From an empty storage the storage rose to 2.38 V, then fell to 2.0 V with the switch open.
      - high
      - The block that drew it is mended.
-     - Bench in place; not yet run on the merged tree, see the open items.
+     - ``make first_burst`` at tt, ss_cold and ff_hot (design records). See the open items.
    * - L1
      - Changed LDU1 plan: the res_xhigh_po in each degenerated mirror's source carries extra current through
        its substrate capacitance whenever VRECT slews (about 17 nA at 1 V/us on a 10 Mohm section), which
@@ -184,7 +194,10 @@ column, made with ``signoff sim signoff/gotjoule.toml BENCH --schematic`` on the
        sets on the 1 us ramp while VRECT holds at 0.95 V.
      - high
      - See the LDU1 entries of the design failures.
-     - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
+     - ``ldu1_startup`` with a 10 us ramp as well (row ``startup_ramp_10us``): before the start-up feed
+       EN set near 0.85 V at every corner, after it no ramp of 1, 3, 6, 10, 20 or 100 us sets EN at the
+       five corners (commit a851560). The 1 us ramp at the ss_cold_rc_low crossing set EN before the feed
+       and was not rerun. Met at the corners.
    * - L4
      - Changed LDU1 plan: 150 nA cannot carry an on comparator boosted while EN is low and fast enough
        for 1 V/us. About 220 nA is needed, inside the specification's 400 nW but over the plan's budget.
