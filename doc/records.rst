@@ -310,3 +310,52 @@ releases, because the fast off-level lies 0.08 to 0.15 V below the slow one (``l
 ss_hot from an empty storage the first stage collapsed by the end of the run. From 2.9 V the storage
 fell to 1.9 to 2.4 V, because the switch closed into the MCU load at once: LDU2's static closing level
 was 2.85 to 2.96 V at this commit, below the started storage. These misses stay in the open items.
+
+First burst from an empty storage
+---------------------------------
+
+``make first_burst`` at commit 55a3830: the whole circuit at -10 dBm for 30 us with the 10 pF storage
+empty, at tt, ss_cold and ff_hot, on the extracted core. Each run took about 100 CPU minutes. This
+commit has the earlier LDU1 and LDU2, before the start-up feed of LDU1's reference and before LDU2's
+closing level was raised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - EN
+     - Storage at 10 us
+     - at 20 us
+     - at 30 us
+     - Highest storage
+     - Closure
+   * - tt
+     - 1.71 us
+     - 1.567 V
+     - 2.699 V
+     - 3.375 V
+     - 3.376 V
+     - none
+   * - ss_cold
+     - 2.13 us
+     - 1.254 V
+     - 2.559 V
+     - 3.101 V
+     - 3.101 V
+     - none
+   * - ff_hot
+     - 1.41 us
+     - 1.485 V
+     - 2.434 V
+     - 2.939 V
+     - 3.071 V
+     - none
+
+No corner delivered a burst: VOUT stayed below 3 mV throughout. At tt the storage passed the closing
+and stop levels with the switch open and the clock running, and at ff_hot it peaked at 3.07 V and then
+fell with the switch open. This is LDU2's late closing when the storage rises from 0 V, which
+``ldu2_levels`` holds as its ``ldu2_zero_*`` rows. The bench's closure flag read a closure at 1.00 V
+at ss_cold, 8.15 us into the run, where SWN lags the storage before LDU2 is ready and VOUT never rose,
+so its ``v_close`` figure there is not a burst. The run at tt is plotted in ``doc/first_burst_tt.png``.
+
+.. image:: first_burst_tt.png
