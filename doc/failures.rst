@@ -547,9 +547,13 @@ Started state lost at the operating point
    level. The operating point then converges by gmin stepping, and ``system`` fails every row when the
    storage or SWN did not start at 2.9 V.
 
-Closure before the pump ran (open)
+Closure before the pump ran
    With the started state holding, the switch still closed 0.2 us into the tt run, from 2.9 V, before EN
    rose. LDU2's static closing level is 2.866 V at tt and 2.845 V at ss_cold (``ldu2_startup``
    ``v_close_static``), below the 2.9 V at which the started state leaves the storage, so a settled LDU2
    closes at once. At ff_cold, where it is 2.957 V, the run behaves as planned: EN at 1.457 us and
    1.475 V, closure at 2.374 us and 3.014 V, reopening at 1.690 V (14.3 CPU minutes).
+   LDU2's closing level was then raised to 2.947 to 3.023 V static at the five corners (see the LDU2
+   entries), and in the fresh-clone CI run the switch closes after EN at every corner, at 2.983 to
+   3.158 V. The reopening now sits at 1.560 to 1.605 V, below 1.6 V at ss_cold and ss_hot, which stays
+   open.

@@ -27,106 +27,138 @@ RFID Functionality" (doctoral thesis, Graz University of Technology, 2014), sect
 
 ## Results
 
-Every figure below is from the schematic: the rectifier core is not drawn yet, so the rows that the
-specification holds on the extracted core are judged on its schematic for now. The runs are
-`signoff sim signoff/gotjoule.toml BENCH --schematic` on the circuits of commit 55d51cf, at the corners
-of each row. `.ci/run` in a fresh clone of commit d100415 repeated them all in `signoff run` and gave the
-same figures, with the verdict SIGNOFF OPEN (the open items below).
+The figures below come from one run of `.ci/run` in a fresh clone of commit c9e238a with an empty HOME
+(the fresh-clone CI run), which ran `signoff run` on both configurations. The rectifier core and its
+clamp are simulated from the extracted layout in every bench that holds them, and every other block from
+its schematic. The verdicts were SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures
+are all listed in `signoff/pending`.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Sensitivity (`sensitivity`) | at most -14 dBm | -18.72 dBm (ss_cold), -18.28 dBm (ss_hot) | ss_cold, ss_hot | met, stretch -18 dBm met |
-| Power conversion efficiency, -10 dBm, 1.0 V (`pce`) | at least 15% | 18.9% (ss_hot) to 21.7% (ff_cold) | all five | met |
-| Highest rectifier output at -5 dBm (`clamp`) | at most 1.8 V | 1.546 V (ff_hot) to 1.736 V (ff_cold) | all five | met |
-| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 336 nW latch set, 203 nW reset | tt | met, stretch 200 nW missed |
-| LDU1 on-level (`ldu1_levels`) | 1.0 to 1.2 V | 1.016 to 1.171 V, none up to 1.25 V at ss_cold | all five | unmet at ss_cold |
-| LDU1 on-level, 30 samples | 1.0 to 1.2 V | 0.93 to 1.23 V in 20 samples, 10 above 1.25 V | tt | unmet |
+| Sensitivity (`sensitivity`) | at most -14 dBm | -18.28 dBm | ss_cold, ss_hot | met, stretch -18 dBm met |
+| Power conversion efficiency, -10 dBm, 1.0 V (`pce`) | at least 15% | 18.16% (ss_hot) to 21.04% | all five | met |
+| Highest rectifier output at -5 dBm (`clamp`) | at most 1.8 V | 1.481 to 1.762 V (ff_cold) | all five | met |
+| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 352.9 nW latch reset, 344.3 nW set | tt | met, stretch 200 nW missed |
+| LDU1 on-level (`ldu1_levels`) | 1.0 to 1.2 V | 1.113 to 1.130 V | all five | met |
+| LDU1 on-level, 30 samples | 1.0 to 1.2 V | 14 of 30 samples give no enable by 1.25 V | tt | out of reach, three recorded attempts |
 | No enable on ramps to 0.95 V in 1 us and 100 us (`ldu1_startup`) | 0 | 0 | all five | met |
-| Enable level rising on from 0.95 V | at most 1.2 V | 1.020 to 1.182 V, none at ss_cold | all five | unmet at ss_cold |
-| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 3.099 V (ff_hot) to 3.181 V (ss_cold) | all five | met |
+| Enable level rising on from 0.95 V | at most 1.2 V | 1.116 to 1.134 V | all five | met |
+| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 2.983 V (ff_hot) to 3.158 V (ss_cold) | all five | met |
 | Clock stop before the first closure | 0 | 0 | all five | met |
-| LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.929 to 3.191 V | tt | met |
-| Stop level less closing level, 30 samples | at least 0 | 0.142 to 0.370 V | tt | met |
+| Whole circuit completes a burst, tt (`system.burst_done`) | 1 | 1 | tt | met |
+| Whole circuit completes a burst | 1 | 1 at tt, ff_cold, ff_hot; 0 at ss_cold and ss_hot, which reopen at 1.594 and 1.560 V | all five | unmet |
+| LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.671 V to none, 11 of 30 outside | tt | unmet |
+| Stop level less closing level, 30 samples | at least 0 | -9.99 (no stop) to 0.530 V, 14 of 30 outside | tt | unmet |
 | No closure on storage ramps to 2.7 V in 1 us and 100 us (`ldu2_startup`) | 0 | 0 | all five | met |
-| Closing level rising on from 2.7 V | at most 3.25 V | 3.002 to 3.106 V | all five | met |
-| Whole circuit completes a burst (`system.burst_done`) | 1 | 1 | all five | met |
-| Time to first closure from the started state, transistors | | 3.10 us | tt | recorded |
-| Time to first closure and closing level, model | | | tt | model not built yet |
+| Closing level rising on from 2.7 V | at most 3.25 V | 2.947 to 3.068 V | all five | met |
+| Time to first closure from the started state, transistors | recorded | 2.857 us | tt | recorded |
+| Time to first closure and closing level, model | within 15% | | tt | model not built yet |
 
-The project's own rows, from the second review of the plan:
+The project's own rows, which the design review and the corner work added, are all in
+`signoff/gotjoule.toml`. Met at all five corners: the thin-oxide pump stress (1.778 to 1.826 V against
+1.95 V), the clamp loop's overshoot after a 10 uA load step (7.7 to 20.5 mV against 100 mV) and its
+ripple (4.0 to 5.9 mV against 20 mV), no enable on a 10 us first rise, LDU2's quasi-static closing
+(2.947 to 3.023 V) and stop, LDU2's stop level (3.114 to 3.201 V), opening level (1.694 to 1.715 V),
+readiness, no closure after a dip or a return, the climb from 2.2 V, and the fast and second-burst
+openings. Unmet: LDU1's fast levels (0.17 to 0.18 V on and 0.09 to 0.15 V off from the slow levels,
+against 0.1 V), its first enable (0.31 to 0.33 V late), its ready time (0.93 to 1.81 us against 1 us),
+LDU2's currents (152 to 406 nA open, 481 to 1201 nA closed), its fast closing at ss_cold (3.281 V), its
+closing from an empty storage at ss_cold (3.435 V), its second stop at ss_cold and ss_hot, and its
+mismatch rows. The enable level in the whole circuit (1.415 to 1.509 V) is 0.28 to 0.40 V above the
+slow on-level at the same corner, against a goal of 0.1 V.
 
-| Row | Limit | Result | Corners | Status |
-|---|---|---|---|---|
-| Largest voltage on a thin-oxide pump device, clock restarting at VRECT 1.75 V (`pump_stress`) | at most 1.95 V | 1.775 to 1.824 V | all five | met |
-| Switch closes and clock stops on a quasi-static storage ramp (`ldu2_startup`) | 1 | 1 | all five | met |
-| Closing level on that ramp | 2.75 to 3.25 V | 2.934 to 3.080 V | all five | met |
-
-The whole circuit at tt, from the same `system` run, is in `doc/system_tt.png`. The reservoir charges at
--10 dBm, LDU1 enables the pump at 1.74 us, the storage rises from 2.9 V and the switch closes at 3.10 us
-into the MCU load, then reopens at 1.69 V while the pump runs on in continuous mode.
+The whole circuit at tt, from the `system` run of the fresh-clone CI run, is in `doc/system_tt.png`.
+The reservoir charges at -10 dBm, LDU1 enables the pump at 1.68 us and 1.51 V, the storage rises from
+2.9 V and the switch closes at 2.86 us and 3.08 V into the MCU load, then reopens at 1.600 V.
 
 ![Whole circuit at tt, -10 dBm](doc/system_tt.png)
 
-Open rows and unbuilt parts (the drawn core, the model, the datasheet, the planted faults) are listed with
-their reasons in `signoff/pending`.
+The runs too long for CI (the crossings of the specification's ranges, discontinuous mode at -14 dBm,
+the first burst from an empty storage, the gate boosts, the core's leakage and the VCO and pump at each
+corner) are in `doc/records.rst`, each with its command and commit. Design failures and their fixes are
+in `doc/failures.rst`, and the design review table in `doc/design_review.rst`.
+
+## Drawn core
+
+`make layout` draws rect_core, the three rectifier stages with the gate stage and the clamp, in Magic
+Tcl from the kit's device generators (`layout/rect_core.tcl`), and writes `build/layout/rect_core.gds`.
+`signoff/rect_core.toml` holds it to zero DRC errors and an LVS match, and simulates the extracted core
+for PCE. Its area is 9265 um2. In the fresh-clone CI run DRC was clean, LVS matched and the extracted
+PCE was 18.16 to 21.04%. Both planted faults were caught: one stage's compensating gate tied to its own
+node (by pce) and a missing contact (by LVS). The series inductor was retuned on the extracted core at
+tt, 27 C and -14 dBm with `make matching`, to 96.59 nH.
+
+![rect_core layout](doc/rect_core_layout.png)
 
 ## Benches
 
 Every RF bench drives RFIN from an 868 MHz source of the stated available power through 50 ohm and the
-series inductor, whose Q of 30 is a series resistance. The inductor was tuned once on the core's
-schematic at tt, 27 C and -14 dBm with VRECT held at 1.2 V (`make matching`), and every bench reads it from
-`benches/matching.inc`. Transistor benches use a 10 pF storage in place of the product's 100 nF, and the
-MCU is 300 kohm (10 uA at 3 V) with 1 pF of decoupling.
+series inductor, whose Q of 30 is a series resistance, read from `benches/matching.inc`. Transistor
+benches use a 10 pF storage in place of the product's 100 nF, and the MCU is 300 kohm (10 uA at 3 V)
+with 1 pF of decoupling. The run time is each ngspice run's time inside the fresh-clone CI run, one thread a run, where eight runs
+share eight cores.
 
-| Bench | What it runs | Figures |
-|---|---|---|
-| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening | v_close, v_open, stops_before_close, burst_done, t_close_us |
-| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct |
-| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power, eight probes of 1500 RF cycles | p_min_dbm |
-| `clamp` | rect_core and reservoir at -5 dBm, clock stopped | v_rect_max |
-| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw |
-| `ldu1_levels` | VRECT ramps slowly, then at 1 V/us up and 0.3 V/us down | v_on, v_off, v_on_fast, v_off_fast |
-| `ldu1_startup` | VRECT ramps to 0.95 V in 1 us and in 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable |
-| `ldu2_levels` | VSTORE ramps slowly, then at +0.3 and -1 V/us, switch loaded | v_close, v_open, v_stop, stop_margin |
-| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, closes_static |
-| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max |
+| Bench | What it runs | Main figures | Run time at tt |
+|---|---|---|---|
+| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 17.0 min (22.6 min at ss_cold) |
+| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power, eight probes of 1500 RF cycles | p_min_dbm | 16.9 min at ss_cold |
+| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 17 s |
+| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step | v_rect_max, overshoot_mv, ripple_mv | 4.6 min |
+| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 41 s |
+| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down | v_on, v_off, fast and first-enable errors | 64 s |
+| `ldu1_startup` | VRECT ramps to 0.95 V in 1, 10 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_10us, enables_100us, v_enable, ready_us | 95 s |
+| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us | closing, opening and stop levels of each, currents, ready | 11 s |
+| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 64 s |
+| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 5 s |
 
-The started state of the `system` bench is the field switched on with the reservoir and the whole first
-half at 0 V, the storage at 2.9 V, and the pump's stage nodes on the ramp from 1.0 to 2.9 V that a stopped
-pump leaves. The run starts from the operating point under those conditions, so LDU2, which the storage
-has powered all along, starts settled. The sensitivity probe starts the same way, from the operating point
-with the reservoir at 1.2 V, the core's stage nodes on equal steps below it and the storage at 2.9 V, and a
-probe counts as rising when the mean of VRECT over its last 100 RF cycles ends above 1.2 V.
+The fresh-clone CI run took 33.6 minutes of wall time on 8 cores, against the 30 minutes it aims at.
+The whole-circuit runs start about 10 minutes in, after the rows ahead of them, and the slowest ends at
+33.1 minutes. This stays in the open items. Every bench's time-out is at least four times its run time
+in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30).
+
+The started state of `system` (and of the discontinuous runs from 2.9 V) is in
+`benches/started_state.inc`: the field switched on with the reservoir and the whole first half at 0 V,
+the storage at 2.9 V, the pump's stage nodes on the ramp from 1.0 to 2.9 V that a stopped pump leaves,
+and LDU2's latch open with its close comparator below its level. The run starts from the operating
+point under those conditions, so LDU2, which the storage has powered all along, starts settled. The
+sensitivity probe starts from the operating point with the reservoir at 1.2 V, the core's stage nodes on
+equal steps below it and the storage at 2.9 V, and a probe counts as rising when the mean of VRECT over
+its last 100 RF cycles ends above 1.2 V.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the build machines (`signoff help`). It runs
-every bench of `signoff/gotjoule.toml` at the locked corners, holds each figure to the specification's
-limits and compares the locked limits with the project's copy. Only a run whose last line is
-`SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are all on the open-items
-list, `signoff/pending`, which CI prints.
+every bench of `signoff/gotjoule.toml` and `signoff/rect_core.toml` at the locked corners, holds each
+figure to the specification's limits and compares the locked limits with the project's copy. Only a run
+whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are
+all on the open-items list, `signoff/pending`, which CI prints.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make test` | unit tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` (the test command that CI runs) |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/` at once, then prints `signoff/pending` (the test command that CI runs) |
+| `make layout` | draws rect_core in Magic and writes its GDS |
 | `make typ` | the whole circuit at tt (`signoff sim`), its figures and `build/system_tt.png` |
 | `make corners` | the whole circuit at every corner |
-| `make mc` | the LDU1 and LDU2 level benches with 30 mismatch samples |
-| `make matching` | tunes the series inductor and rewrites `benches/matching.inc` |
-| `make records` | the longer recorded runs: gate boosts, clamp DC sweep, VCO and pump into 3.0 V |
+| `make mc` | the LDU1 and LDU2 level benches with 30 mismatch samples, and the whole circuit with three seeds at tt |
+| `make matching` | tunes the series inductor on the extracted core and rewrites `benches/matching.inc` |
+| `make records` | gate boosts, the core's current against VRECT, VCO and pump at each corner |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
+| `make discontinuous` | the whole circuit at -14 dBm from an empty and a full storage |
+| `make first_burst` | the whole circuit at -10 dBm from an empty storage to its first burst |
 
 `.ci/run` installs the Python and Debian packages that the project uses, checks that ngspice, Icarus
-Verilog and signoff are present, and runs `make test`.
+Verilog, Magic and signoff are present, and runs `make test`.
 
-## Layout
+## Files
 
 | Folder | Holds |
 |---|---|
 | `circuits/` | one hand-written subcircuit per block, the LDU groups and the top level `gotjoule.spice` |
-| `benches/` | ngspice decks, the RF source and the tuned inductor (`matching.inc`) |
-| `harvest/` | the sensitivity search, the inductor tuning and the plot of the whole-circuit run |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `doc/` | design review, design failures, plots |
+| `layout/` | the Magic Tcl script of the drawn core and the renderer of its PNG |
+| `benches/` | ngspice decks, the RF source, the tuned inductor, the started state and the configurations of the recorded runs |
+| `harvest/` | the sensitivity search, the inductor tuning and the plot of a whole-circuit run |
+| `signoff/` | the configurations, the locked limits and the open items |
+| `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, design failures, recorded runs, plots |
