@@ -2,7 +2,7 @@ LDU1 start-up: no enable on ramps to 0.95 V in 1 us, 10 us and 100 us, enable on
 .include benches/en_replica.inc
 .include circuits/ldu1.spice
 
-* three copies, one for each ramp, each through 10 kohm; both go on to 1.2 V at 25 mV/us
+* three copies, one for each ramp, each through 10 kohm; the 1 us and 100 us copies go on to 1.2 V at 25 mV/us
 vfast srcf 0 pwl(0 0 1u 0.95 6u 0.95 16u 1.2 116u 1.2)
 rfast srcf VRF 10k
 xfast VRF ENF IBF 0 ldu1
