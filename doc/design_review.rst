@@ -5,7 +5,9 @@ The plan was reviewed before any circuit existed, against the specification alon
 through it by hand. Each finding is a fault with a failing case. A second review of the same plan added two
 cases (S1 and S2). The table keeps each finding, the fix that went into the plan or
 the circuit, and the bench or run that covers it. Each status names the run that made its figures, a
-``signoff sim`` run of the bench at the commit named, or a recorded run of the design records.
+``signoff sim`` run of the bench at the commit named, or a recorded run of the design records. In those
+runs rect_core is simulated from its extracted layout, except in ``rect_boost``, and every other block
+from its schematic.
 Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d51cf.
 
 .. list-table::

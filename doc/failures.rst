@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing a block, with its cause and the fix that went in. Figures
-are from schematic runs with ``signoff sim`` at the corner named.
+are from ``signoff sim`` runs at the corner named. Every block is simulated from its schematic, except
+rect_core in the entries written after it was drawn (the clamp loop at the slow corner, the minimum metal
+area, and every whole-circuit entry from the started state onwards), which use its extracted layout.
 
 Rectifier core and clamp
 ------------------------
