@@ -111,7 +111,7 @@ share eight cores.
 | `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 64 s |
 | `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 5 s |
 
-The fresh-clone CI run took 33.6 minutes of wall time on 8 cores, against the 30 minutes it aims at.
+The fresh-clone CI run took 33.6 minutes of wall time on 8 cores, against the 30 minutes it aims at. A second run, of commit c246df0 with only documents and a comment changed, gave the same verdicts in 36.3 minutes, with `system` at up to 24.5 minutes (ss_hot), `sensitivity` 17.2 and `clamp` 5.4.
 The whole-circuit runs start about 10 minutes in, after the rows ahead of them, and the slowest ends at
 33.1 minutes. This stays in the open items. Every bench's time-out is at least four times its run time
 in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30).
