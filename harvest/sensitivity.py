@@ -104,7 +104,9 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/sensitivity"))
     parser.add_argument("--low", type=float, default=-22.0, help="bottom of the bracket, dBm")
-    parser.add_argument("--high", type=float, default=-8.0, help="top of the bracket, dBm")
+    parser.add_argument("--high", type=float, default=-14.0,
+                        help="top of the bracket, dBm; the limit of the specification, so a core that "
+                             "does not charge there fails the search")
     parser.add_argument("--cycles", type=int, default=1500, help="RF cycles a probe")
     parser.add_argument("--v-start", type=float, default=1.2, help="reservoir at the start, V")
     parser.add_argument("--width", type=int, default=1, help="probes run at once in each round")
