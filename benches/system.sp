@@ -27,9 +27,11 @@ save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
 * storage), so it stops soon after the burst at every corner. Without a closure it runs to 10 us.
 stop when v(xchip.SWN) < 1.0
 
-* KLU takes a third less time than the default solver on this netlist, with the same figures
+* KLU takes a third less time than the default solver on this netlist, with the same figures.
+* The step is 32 points per RF period. At tt, 40 points gave the same closing and opening levels within
+* 0.3 mV and the same closing time within 0.2 %, for a quarter more run time.
 option klu
-tran 28p 10u 0 28p
+tran 36p 10u 0 36p
 delete all
 stop when v(xchip.SWN) > 1.3
 if vecmax(time) < 9.99e-6

@@ -359,3 +359,47 @@ at ss_cold, 8.15 us into the run, where SWN lags the storage before LDU2 is read
 so its ``v_close`` figure there is not a burst. The run at tt is plotted in ``doc/first_burst_tt.png``.
 
 .. image:: first_burst_tt.png
+
+Time step of the whole-circuit bench
+------------------------------------
+
+The ``system`` deck of the fresh-clone CI run at commit c246df0 (40 points per RF period, a 28 ps step)
+was copied with its netlist and rerun by hand in ngspice at tt with 32 and 28 points per period (36 ps and
+41 ps), with the same initialisation file as the sign-off. rect_core is extracted, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - v_close (V)
+     - v_open (V)
+     - t_close_us
+     - t_enable_us
+     - v_enable (V)
+     - CPU (s)
+   * - 28 ps (CI run)
+     - 3.0798
+     - 1.6004
+     - 2.8566
+     - 1.6756
+     - 1.5065
+     - 1148 in CI
+   * - 36 ps
+     - 3.0795
+     - 1.6006
+     - 2.8598
+     - 1.6778
+     - 1.5052
+     - 768
+   * - 41 ps
+     - 3.0774
+     - 1.6006
+     - 2.8623
+     - 1.6796
+     - 1.5054
+     - 702
+
+The two shorter runs shared the machine with other simulations, so their CPU times compare with each
+other and not with the CI run. At 36 ps every figure is within 1.3 mV and 0.2 % of the 28 ps run, so
+the bench now steps at 36 ps, which takes about a fifth fewer steps. At 41 ps the closing level moves by
+2.4 mV, and that step was not taken.
