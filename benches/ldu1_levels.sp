@@ -27,9 +27,17 @@ let v_off = 9.9
 let v_on_fast = 9.9
 let v_off_fast = 9.9
 
-* A mismatch sample is judged on the slow on-level alone, so its run ends after the slow rise
+* A mismatch sample is judged on the slow on-level alone, so its run ends once EN has set on the slow
+* rise: after the first enable, its release on the fall to 0.8 V, and the next enable
 if mismatch_sample > 0.5
+  stop when v(EN) > 0.9
   tran 2n 50u
+  delete all
+  stop when v(EN) < 0.1
+  resume
+  delete all
+  stop when v(EN) > 0.9
+  resume
   meas tran v_on_first find v(VRECT) when v(EN)=0.5 rise=1 from=0 to=3u
   meas tran v_on find v(VRECT) when v(EN)=0.5 rise=1 from=10u to=50u
 else

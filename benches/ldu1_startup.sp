@@ -1,27 +1,23 @@
-LDU1 start-up: no enable on ramps to 0.95 V in 1 us, 10 us and 100 us, enable on the way to 1.2 V
+LDU1 start-up: no enable on ramps to 0.95 V in 1 us and 100 us, enable on the way to 1.2 V
 .include benches/en_replica.inc
 .include circuits/ldu1.spice
 
-* three copies, one for each ramp, each through 10 kohm; the 1 us and 100 us copies go on to 1.2 V at 25 mV/us
+* two copies, one for each ramp, each through 10 kohm, going on to 1.2 V at 25 mV/us.
+* The 10 us ramp has a deck of its own (ldu1_ramp10), so this run does not carry a third copy to 116 us.
 vfast srcf 0 pwl(0 0 1u 0.95 6u 0.95 16u 1.2 116u 1.2)
 rfast srcf VRF 10k
 xfast VRF ENF IBF 0 ldu1
 vslow srcs 0 pwl(0 0 100u 0.95 105u 0.95 115u 1.2 116u 1.2)
 rslow srcs VRS 10k
 xslow VRS ENS IBS 0 ldu1
-vmid srcm 0 pwl(0 0 10u 0.95 30u 0.95)
-rmid srcm VRM 10k
-xmid VRM ENM IBM 0 ldu1
 
 * replicas of the VCO enable input and IBIAS diode
 xreplica_fast VRF ENF 0 en_replica
 XMFB IBF IBF 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xreplica_slow VRS ENS 0 en_replica
 XMSB IBS IBS 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xreplica_mid VRM ENM 0 en_replica
-XMMB IBM IBM 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-.save v(VRF) v(ENF) v(VRS) v(ENS) v(VRM) v(ENM) v(xfast.vref) v(xfast.nrdy) v(xslow.vref) v(xslow.nrdy)
+.save v(VRF) v(ENF) v(VRS) v(ENS) v(xfast.vref) v(xfast.nrdy) v(xslow.vref) v(xslow.nrdy)
 .control
 set num_threads=1
 tran 5n 116u
@@ -29,7 +25,6 @@ tran 5n 116u
 * EN counts as asserted above half of VRECT, and only once VRECT can drive the VCO (0.4 V)
 let dfast = v(ENF) - 0.5*v(VRF) - 0.2
 let dslow = v(ENS) - 0.5*v(VRS) - 0.2
-let dmid = v(ENM) - 0.5*v(VRM) - 0.2
 meas tran v_enable_fast find v(VRF) when dfast=0 rise=1 from=6u
 meas tran v_enable find v(VRS) when dslow=0 rise=1 from=105u
 
@@ -63,10 +58,9 @@ echo ready_slow_us = $&ready_slow_us
 echo ready_us = $&ready_us
 
 * rising crossings before the final rise, on a 10 ns grid
-linearize dfast dslow dmid
+linearize dfast dslow
 let nf = 0
 let ns = 0
-let nm = 0
 let i = 1
 let n = length(time)
 while i < n
@@ -74,13 +68,6 @@ while i < n
     if dfast[i] > 0
       if dfast[i-1] <= 0
         let nf = nf + 1
-      end
-    end
-  end
-  if time[i] < 30u
-    if dmid[i] > 0
-      if dmid[i-1] <= 0
-        let nm = nm + 1
       end
     end
   end
@@ -94,7 +81,6 @@ while i < n
   let i = i + 1
 end
 echo enables_1us = $&nf
-echo enables_10us = $&nm
 echo enables_100us = $&ns
 .endc
 .end
