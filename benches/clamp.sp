@@ -19,7 +19,8 @@ iload VRECT 0 pwl(0 0 1.5u 0 1.51u 10u 2.0u 10u 2.01u 0)
 set num_threads=1
 save VRECT
 option klu
-tran 28p 3u 0 28p
+* 32 points per RF period, as the whole-circuit bench
+tran 36p 3u 0 36p
 meas tran v_rect_max max v(VRECT) from=0 to=3u
 meas tran v_settled avg v(VRECT) from=1.2u to=1.5u
 meas tran v_after max v(VRECT) from=2.0u to=3u

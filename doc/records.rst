@@ -403,3 +403,9 @@ The two shorter runs shared the machine with other simulations, so their CPU tim
 other and not with the CI run. At 36 ps every figure is within 1.3 mV and 0.2 % of the 28 ps run, so
 the bench now steps at 36 ps, which takes about a fifth fewer steps. At 41 ps the closing level moves by
 2.4 mV, and that step was not taken.
+
+The ``clamp`` bench was run the same way at tt through ``signoff sim signoff/gotjoule.toml clamp`` on a
+copy of commit a107443 with the step changed to 36 ps. It gave v_rect_max 1.642342 V against 1.642294 V
+at 28 ps in the same CI run, an overshoot of 8.215 mV against 8.226 mV and a ripple of 4.765 mV against
+4.787 mV, in 182 s of CPU. That bench steps at 36 ps too. The sensitivity search, ``pce`` and the
+recorded rectifier runs keep 40 points per period, since no run has compared them.
