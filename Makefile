@@ -24,6 +24,7 @@ unit:
 # are printed in turn once all have ended.
 signoff: layout
 	@mkdir -p build
+	@git describe --always --dirty > build/signoff.commit 2>/dev/null || echo unknown > build/signoff.commit
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.code ) & \
@@ -59,6 +60,8 @@ records: layout
 	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --samples 0 || exit 1; done
+	$(RECORDS) pce_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/pce_sweep
+	@git describe --always --dirty > build/records/pce_sweep/commit 2>/dev/null || echo unknown > build/records/pce_sweep/commit
 
 # Whole circuit at -14 dBm, storage from 0 V and from 2.9 V, one ngspice a run
 discontinuous: layout
