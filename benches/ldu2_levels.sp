@@ -7,10 +7,13 @@ ldu2_levels: LDU2 close, open and stop levels on slow, fast, repeated and late-s
 * 210    2.2    climb at 0.1 V/us to 3.6 V, burst fall to 1.5 V
 * 226    1.5    back to 2.6 V, settle, idle current
 * 250    2.6    slow ramp at 5 mV/us to 3.6 V, hold, down at 20 mV/us to 1.5 V
-* 565    1.5    back to 2.6 V, then two bursts: +0.3 V/us to 3.5 V, -1 V/us to 1.6 V, again to 1.5 V
+* 565    1.5    back to 2.6 V, then two bursts at +0.3 and -1 V/us: to 3.5 V and 1.6 V, to 3.6 V and 1.5 V
+* The second burst rises to 3.6 V, the top of the storage's range, so that a stop anywhere below the
+* 3.6 V of its row is read. The first burst keeps its 3.5 V peak, since from 3.6 V the fast opening at
+* ff_hot came only after the fall had ended.
 vsource source 0 pwl(0 0 180u 3.6 182.1u 1.5 182.4u 1.2 185u 1.2 188.33u 2.2 210u 2.2 224u 3.6
 + 226.1u 1.5 229.77u 2.6 250u 2.6 450u 3.6 460u 3.6 565u 1.5 568.67u 2.6 590u 2.6 593u 3.5
-+ 594.9u 1.6 601.23u 3.5 603.23u 1.5 605u 1.5)
++ 594.9u 1.6 601.57u 3.6 603.67u 1.5 605u 1.5)
 rsource source vstore 1k
 cstore vstore 0 10p
 
@@ -20,7 +23,7 @@ cstore vstore 0 10p
 vguide1 guide1 0 pulse(0 1 180u 10n 10n 0 20n 120)
 vguide2 guide2 0 pulse(0 1 224u 10n 10n 0 20n 109)
 vguide3 guide3 0 pulse(0 1 593u 10n 10n 0 20n 100)
-vguide4 guide4 0 pulse(0 1 601.2u 10n 10n 0 20n 105)
+vguide4 guide4 0 pulse(0 1 601.57u 10n 10n 0 20n 105)
 rguide1 guide1 0 1meg
 rguide2 guide2 0 1meg
 rguide3 guide3 0 1meg
@@ -315,10 +318,10 @@ end
 
 * second burst, rising again from 1.6 V
 meas tran gap_start find gap at=594.9u
-meas tran gap_max max gap from=594.9u to=601.23u
+meas tran gap_max max gap from=594.9u to=601.57u
 if (gap_start lt 0.5) and (gap_max gt 0.5)
   let t_close_second = -1
-  meas tran t_close_second when gap=0.5 rise=1 from=594.9u to=601.23u
+  meas tran t_close_second when gap=0.5 rise=1 from=594.9u to=601.57u
   if t_close_second lt 0
     let v_close_second = none
     echo "v_close_second = $&v_close_second"
@@ -329,10 +332,10 @@ else
   let v_close_second = none
   echo "v_close_second = $&v_close_second"
 end
-meas tran over_max max over from=594.9u to=601.23u
+meas tran over_max max over from=594.9u to=601.57u
 if over_max gt 0
   let t_stop_second = -1
-  meas tran t_stop_second when over=0 rise=1 from=594.9u to=601.23u
+  meas tran t_stop_second when over=0 rise=1 from=594.9u to=601.57u
   if t_stop_second lt 0
     let v_stop_second = none
     echo "v_stop_second = $&v_stop_second"
@@ -348,10 +351,10 @@ if v_stop_second gt 9
   let stop_margin_second = -none
 end
 echo "stop_margin_second = $&stop_margin_second"
-meas tran gap_end find gap at=603.23u
+meas tran gap_end find gap at=603.67u
 if (gap_max gt 0.5) and (gap_end lt 0.5)
   let t_open_second = -1
-  meas tran t_open_second when gap=0.5 fall=1 from=601.23u to=603.23u
+  meas tran t_open_second when gap=0.5 fall=1 from=601.57u to=603.67u
   if t_open_second lt 0
     let v_open_second = 0
     echo "v_open_second = $&v_open_second"
