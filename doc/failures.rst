@@ -517,6 +517,67 @@ Level spread over mismatch samples (open)
    Four times the area (pfets 1/1 um, nfet mirrors at L 2 um) made the fast closing level 0.18 V
    later at tt and lost every fast opening at all five corners, so it is not kept.
 
+Clock stop only 0.15 V above the close
+   With the stop tap at 0.3811 of the ladder the slow stop came at 3.114 V (ff_hot) to 3.201 V
+   (ss_cold), about 0.15 V above the closing level instead of 0.3 V, and 14 of 30 mismatch samples at
+   tt stopped below their own closing level. On the second burst the stop came 0.13 to 0.22 V above
+   the slow one, and not at all by 3.5 V at ss_cold and ss_hot, because nothing made up for the stop
+   comparator's delay of about 0.7 us at 40 nA. The stop tap is now at 0.3643 and the release tap
+   0.47 % above it, while the close and open taps keep their ratios. On the slow ramp the stop is at
+   3.303 V at tt and 3.257 to 3.345 V over the corners, and it releases 0.12 to 0.17 V lower. The
+   closing level there moved by at most 5 mV and the opening level by at most 4 mV, and the quasi-static
+   ramp of ``ldu2_startup`` closes where it did and still stops at every corner. The highest 1 us mean
+   current on the slow ramp comes at the stop, where the latch's stop gate crosses over slowly, and it
+   grew with the higher level from 4.3 to 5.9 uA to 5.0 to 7.3 uA. The whole-circuit bench was not run
+   on this change.
+
+Stop lead
+   We first led the stop and release taps themselves, with about 73 fF across the upper leg and only the
+   poly below, which gave a time constant of about 3.7 us. The release tap under the close tap was then
+   no longer stiff, and the slow closing and opening levels at tt moved by -14 and +20 mV. Halving the
+   close tap's capacitors to hold its time constant against the longer XR3 moved the fast openings
+   instead (1.799 V after the 0.1 V/us climb at tt). The lead now has a branch of its own, 15 Mohm from
+   the stop tap to the comparator gate and 55 fF from VSTORE onto the gate, and XC1 is 22 fF short of
+   the stop tap's ratio, so the ladder takes no net charge on a steady ramp. With the branch on the
+   release tap as well, the opening after the climb was lost at ss_cold, so the release tap drives the
+   gate directly. The table gives the stop levels of ``ldu2_levels`` (V).
+
+   ========  =====  ============  =====  ==========
+   Corner    Slow   Second burst  Climb  From empty
+   ========  =====  ============  =====  ==========
+   tt        3.303  3.349         3.298  3.374
+   ss_cold   3.345  3.426         3.364  3.594
+   ss_hot    3.302  3.387         3.311  3.479
+   ff_cold   3.291  3.272         3.319  3.316
+   ff_hot    3.257  3.242         3.291  3.279
+   ========  =====  ============  =====  ==========
+
+   The second burst now rises to 3.6 V, so a stop anywhere under its 3.6 V row is read. From empty, the
+   stop at ss_cold and ss_hot still comes 0.18 to 0.25 V above the slow one, since REF settles from
+   above there (see the closing level from an empty storage), and at ss_cold it is within 6 mV of 3.6 V.
+
+Fast openings depend on the step limit (open)
+   With the maximum step of ``ldu2_levels`` cut from 100 ns to 10 ns (a copy of the deck, not kept), the
+   ladder as it was before the stop moved gave no opening inside any 1 V/us fall at tt and ss_hot. At
+   ff_hot the climb and second-burst openings read 1.528 and 1.526 V instead of 1.647 and 1.663 V, and
+   the first burst and the fall after the rise from empty did not open. The 10 ns corners hold the step
+   short only during the falls, so the difference is built up before them. With the 100 ns limit the
+   new ladder loses the first-burst and second-burst openings at ff_hot, and with them the second
+   burst's closing. It reads 1.522 V after the climb at ff_hot and 1.810 V on the second burst at
+   ff_cold. Two trials with XCL about 10 % smaller and larger moved the fast openings at other corners
+   by up to 0.1 V and out of their window. At 10 ns the kept ladder gives the same stops within 0.01 V
+   at tt and ff_hot, on the slow ramp, the climb, the second burst and the rise from empty, and its fast
+   openings are those of the old ladder. The fast openings of the bench are therefore not yet a measure
+   of the design, and the open comparator needs a faster path or a lead of its own.
+
+Stop level over mismatch samples (open)
+   In 30 mismatch samples at tt the slow stop now runs from 2.966 V to no stop by 3.6 V, which is the
+   case in 7 samples (2 before the stop moved). The stop comes below the closing level in 11 samples
+   (14 before), and 7 slow closings lie outside 2.75 to 3.25 V (11 before). The two ladders draw
+   different samples, since the stop lead adds devices, so the counts compare only roughly. The spread
+   of about 0.3 V is that of the comparators' second stage, described under the level spread over
+   mismatch samples, and with the stop at 3.3 V its upper tail now reaches past 3.6 V.
+
 Whole circuit
 -------------
 
