@@ -23,7 +23,7 @@ XR5 VSTORE TOPEN VSS sky130_fd_pr__res_xhigh_po_0p35 l=4743 $ 30 nA at 3.0 V
 * halving them moved the openings on the 1 V/us falls through TOPEN.
 XC1 VSTORE RISE sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 $ 202 fF, 22 fF short of the ratio, takes up the stop lead's current
 XC2 RISE VSS sky130_fd_pr__cap_mim_m3_1 w=12.23 l=12.23 $ 299 fF, 77 fF of poly and half of XRL counted
-XC3 VSTORE FALL sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 $ 202 fF
+XC3 VSTORE FALL sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 $ 202 fF, with XC4 in the release tap's ratio
 XC4 FALL VSS sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28 $ 353 fF, 7 fF of poly counted
 XC5 VSTORE TCLOSE sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46 $ 362 fF, a ratio of 0.50 against 0.40 resistive
 XC6 TCLOSE VSS sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15 $ 295 fF, 60 fF of poly counted
