@@ -534,11 +534,12 @@ Clock stop only 0.15 V above the close
 Stop lead
    We first led the stop and release taps themselves, with about 73 fF across the upper leg and only the
    poly below, which gave a time constant of about 3.7 us. The release tap under the close tap was then
-   no longer stiff, and the slow closing and opening levels at tt moved by -14 and +20 mV. Halving the
-   close tap's capacitors to hold its time constant against the longer XR3 moved the fast openings
-   instead (1.799 V after the 0.1 V/us climb at tt). The lead now has a branch of its own, 15 Mohm from
-   the stop tap to the comparator gate and 55 fF from VSTORE onto the gate, and XC1 is 22 fF short of
-   the stop tap's ratio, so the ladder takes no net charge on a steady ramp. With the branch on the
+   no longer stiff, and the slow closing and opening levels at tt moved by -14 and +20 mV. The lead now
+   has a branch of its own, 15 Mohm from the stop tap to the comparator gate and 55 fF from VSTORE onto
+   the gate, and XC1 is 22 fF short of the stop tap's ratio, so the ladder takes no net charge on a
+   steady ramp. Halving the close tap's capacitors as well, to hold its time constant against the
+   longer XR3, moved the fast openings (1.799 V after the 0.1 V/us climb at tt, 1.702 V before), so
+   they keep their size. With the branch on the
    release tap as well, the opening after the climb was lost at ss_cold, so the release tap drives the
    gate directly. The table gives the stop levels of ``ldu2_levels`` (V).
 
