@@ -539,9 +539,9 @@ Stop lead
    the gate, and XC1 is 22 fF short of the stop tap's ratio, so the ladder takes no net charge on a
    steady ramp. Halving the close tap's capacitors as well, to hold its time constant against the
    longer XR3, moved the fast openings (1.799 V after the 0.1 V/us climb at tt, 1.702 V before), so
-   they keep their size. With the branch on the
-   release tap as well, the opening after the climb was lost at ss_cold, so the release tap drives the
-   gate directly. The table gives the stop levels of ``ldu2_levels`` (V).
+   they keep their size. With the branch on the release tap as well, the opening after the climb was
+   lost at ss_cold, so the release tap drives the gate directly. The table gives the stop levels of
+   ``ldu2_levels`` (V).
 
    ========  =====  ============  =====  ==========
    Corner    Slow   Second burst  Climb  From empty
