@@ -2,9 +2,10 @@
 
 // Real-number model of the gotjoule harvester for the MCU's chip simulations. The available power sets
 // the core's current into the reservoir, LDU1 turns the pump on and off from the reservoir's level, and
-// LDU2 closes and opens the output switch and stops the clock from the storage's level. We integrate
-// VRECT, VSTORE and VOUT with a linearly implicit Euler step that moves no node by much more than
-// STEP_VOLTAGE, and carry each latency as an exact delay after the crossing that starts it.
+// LDU2 closes and opens the output switch and stops the clock from the storage's level. VRECT's
+// current is linear in VRECT between table points, so we step VRECT exactly from one table point or
+// level to the next. VSTORE and VOUT take linearly implicit steps of at most STEP_VOLTAGE, and each
+// latency is an exact delay after the crossing that starts it.
 module gotjoule #(
   parameter real STORE_CAPACITANCE = 100e-9,
   parameter real STORE_START = 0.0,
@@ -27,6 +28,7 @@ module gotjoule #(
   localparam real STEP_MIN = 0.5e-9;
   localparam real STEP_MAX = 10e-6;
   localparam real PROBE_VOLTAGE = 1e-3;
+  localparam real OVERSHOOT = 1e-6;
   localparam real TIME_GRAIN = 1e-12;
   localparam real NEVER = 1e30;
 
@@ -44,9 +46,10 @@ module gotjoule #(
   real last = 0.0;
   real power_in_use = FLOOR_DBM;
 
-  // Currents and self-conductances at the step's start
+  // Currents and self-conductances at the step's start, and where VRECT's present segment ends
   real i_core, i_first_half, i_pump, i_ldu2, i_switch, i_load;
   real g_rect, g_store, g_switch, g_load;
+  real rect_target;
 
   // Latest crossing of each level, in its own direction
   real ready_crossed = NEVER;
@@ -177,9 +180,12 @@ module gotjoule #(
     // reservoir: C_r dVRECT/dt = i_core - i_first_half
     i_core = core_at(power_in_use, vrect);
     i_first_half = first_half_at(vrect, vstore);
-    v_probe = vrect + PROBE_VOLTAGE;
+    rect_target = next_point(vrect, i_core >= i_first_half);
+    v_probe = vrect + (rect_target - vrect) / 2.0;
+    if (v_probe - vrect > PROBE_VOLTAGE) v_probe = vrect + PROBE_VOLTAGE;
+    if (vrect - v_probe > PROBE_VOLTAGE) v_probe = vrect - PROBE_VOLTAGE;
     g_rect = ((i_core - i_first_half) - (core_at(power_in_use, v_probe) - first_half_at(v_probe, vstore)))
-             / PROBE_VOLTAGE;
+             / (v_probe - vrect);
 
     // storage: C_s dVSTORE/dt = i_pump - i_ldu2 - i_switch
     i_pump = clock_on ? pump_output_at(vrect, vstore) : 0.0;
@@ -196,10 +202,49 @@ module gotjoule #(
     g_load = 1.0 / LOAD_RESISTANCE;
     i_load = g_load * vout;
 
-    // A node whose current rises with its voltage is stepped explicitly.
-    if (g_rect < 0.0) g_rect = 0.0;
+    // A storage whose current rises with its voltage is stepped explicitly.
     if (g_store < 0.0) g_store = 0.0;
   endtask
+
+  // Nearest table point or LDU1 level beyond v in the direction of travel, slightly overshot so that
+  // the next step starts in the next segment. Points of the tables not in use only shorten a step.
+  function real next_point(input real v, input bit rising);
+    real target;
+    target = rising ? NEVER : -NEVER;
+    target = nearer(target, v, rising, core_vrect[core_j]);
+    target = nearer(target, v, rising, core_vrect[core_j + 1]);
+    target = nearer(target, v, rising, idle_vrect[idle_j]);
+    target = nearer(target, v, rising, idle_vrect[idle_j + 1]);
+    target = nearer(target, v, rising, pump_vrect[pump_i]);
+    target = nearer(target, v, rising, pump_vrect[pump_i + 1]);
+    target = nearer(target, v, rising, 0.0);
+    target = nearer(target, v, rising, TAPER_VOLTAGE);
+    target = nearer(target, v, rising, ldu1_v_ready);
+    target = nearer(target, v, rising, ldu1_v_on);
+    target = nearer(target, v, rising, ldu1_v_off);
+    if (target == NEVER || target == -NEVER) return target;
+    return rising ? target + OVERSHOOT : target - OVERSHOOT;
+  endfunction
+
+  function real nearer(input real target, input real v, input bit rising, input real point);
+    if (rising && point > v && point < target) return point;
+    if (!rising && point < v && point > target) return point;
+    return target;
+  endfunction
+
+  // Time for a node with a current linear in its voltage (i at v, falling by g a volt) to reach u
+  function real reach_time(input real capacitance, input real v, input real i, input real g, input real u);
+    real scale, ratio;
+    if (u == NEVER || u == -NEVER || i == 0.0) return NEVER;
+    scale = g * (u - v) / i;
+    if (scale < 1e-6 && scale > -1e-6) begin
+      if ((u - v) / i <= 0.0) return NEVER;
+      return capacitance * (u - v) / i;
+    end
+    ratio = 1.0 - scale;
+    if (ratio <= 0.0) return NEVER;
+    return -capacitance / g * $ln(ratio);
+  endfunction
 
   // Longest step that moves a node of current i and self-conductance g by at most STEP_VOLTAGE
   function real node_step(input real capacitance, input real i, input real g);
@@ -226,15 +271,19 @@ module gotjoule #(
 
   // Node update
   task advance(input real now);
-    real dt, rect_before, store_before;
+    real dt, decay, rect_before, store_before;
     real a11, a12, a22, det, store_current, out_current;
     dt = now - last;
     if (dt <= 0.0) return;
     rect_before = vrect;
     store_before = vstore;
 
-    // reservoir, linearly implicit
-    vrect = vrect + (i_core - i_first_half) * dt / (reservoir_capacitance + g_rect * dt);
+    // reservoir, exact for a current linear in VRECT: C_r dV/dt = i - g (V - V0)
+    decay = g_rect * dt / reservoir_capacitance;
+    if (decay < 1e-9 && decay > -1e-9)
+      vrect = vrect + (i_core - i_first_half) * dt / reservoir_capacitance;
+    else
+      vrect = vrect + (i_core - i_first_half) * (1.0 - $exp(-decay)) / g_rect;
 
     // storage and VOUT together, since the closed switch ties them more tightly than any step
     store_current = i_pump - i_ldu2 - i_switch;
@@ -298,22 +347,21 @@ module gotjoule #(
 
   // Next step length
   function real next_step(input real now);
-    real dt, rect_slope, store_slope;
+    real dt, store_slope;
 
-    // node movement
-    dt = node_step(reservoir_capacitance, i_core - i_first_half, g_rect);
+    // node movement, VRECT to the end of its segment and by STEP_VOLTAGE at most where a load fades
+    dt = reach_time(reservoir_capacitance, vrect, i_core - i_first_half, g_rect, rect_target);
+    if (vrect < TAPER_VOLTAGE)
+      dt = min_step(dt, node_step(reservoir_capacitance, i_core - i_first_half, g_rect > 0.0 ? g_rect : 0.0));
     dt = min_step(dt, node_step(STORE_CAPACITANCE, i_pump - i_ldu2 - i_switch, g_store + g_switch));
     dt = min_step(dt, node_step(LOAD_CAPACITANCE, i_switch - i_load, g_switch + g_load));
     if (dt > STEP_MAX) dt = STEP_MAX;
     if (!(dt >= STEP_MIN)) dt = STEP_MIN;
 
-    // We stop short of any level whose delayed edge could fall inside the step, so that every edge
-    // lands on its due time. The slope is the explicit one, which the implicit step never outruns.
-    rect_slope = (i_core - i_first_half) / reservoir_capacitance;
+    // We stop short of any LDU2 level whose delayed edge could fall inside the step, so that every
+    // edge lands on its due time. The slope is the explicit one, which the implicit step never outruns.
+    // VRECT needs no such limit, since its steps end on the LDU1 levels.
     store_slope = (i_pump - i_ldu2 - i_switch) / STORE_CAPACITANCE;
-    if (!reference_ready) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_ready, ldu1_ready_time));
-    if (!enable) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_on, ldu1_on_delay));
-    if (enable) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_off, ldu1_off_delay));
     if (!switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_close, ldu2_close_delay));
     if (switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_open, ldu2_open_delay));
     if (!stop) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_stop, ldu2_stop_delay));
