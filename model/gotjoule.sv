@@ -28,7 +28,7 @@ module gotjoule #(
   localparam real STEP_MIN = 0.5e-9;
   localparam real STEP_MAX = 10e-6;
   localparam real PROBE_VOLTAGE = 1e-3;
-  localparam real OVERSHOOT = 1e-6;
+  localparam real OVERSHOOT = 10e-6;
   localparam real TIME_GRAIN = 1e-12;
   localparam real NEVER = 1e30;
 
