@@ -29,6 +29,7 @@ module gotjoule #(
   localparam real STEP_MAX = 10e-6;
   localparam real PROBE_VOLTAGE = 1e-3;
   localparam real OVERSHOOT = 10e-6;
+  localparam real LINEAR_EXPONENT = 1e-6;
   localparam real TIME_GRAIN = 1e-12;
   localparam real NEVER = 1e30;
 
@@ -237,7 +238,7 @@ module gotjoule #(
     real scale, ratio;
     if (u == NEVER || u == -NEVER || i == 0.0) return NEVER;
     scale = g * (u - v) / i;
-    if (scale < 1e-6 && scale > -1e-6) begin
+    if (scale < LINEAR_EXPONENT && scale > -LINEAR_EXPONENT) begin
       if ((u - v) / i <= 0.0) return NEVER;
       return capacitance * (u - v) / i;
     end
@@ -280,7 +281,7 @@ module gotjoule #(
 
     // reservoir, exact for a current linear in VRECT: C_r dV/dt = i - g (V - V0)
     decay = g_rect * dt / reservoir_capacitance;
-    if (decay < 1e-9 && decay > -1e-9)
+    if (decay < LINEAR_EXPONENT && decay > -LINEAR_EXPONENT)
       vrect = vrect + (i_core - i_first_half) * dt / reservoir_capacitance;
     else
       vrect = vrect + (i_core - i_first_half) * (1.0 - $exp(-decay)) / g_rect;

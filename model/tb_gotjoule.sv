@@ -10,7 +10,7 @@ module tb_gotjoule;
   localparam real STARTED_LIMIT = 1e6;
   localparam real FIGURES_LIMIT = 20e6;
   localparam real CHECK_LIMIT = 20e6;
-  localparam real WEAK_RUN = 20e6;
+  localparam real BELOW_RUN = 20e6;
   localparam real SAMPLE_PERIOD = 1e3;
 
   // Instances
@@ -55,8 +55,8 @@ module tb_gotjoule;
   trace slow_rect (.value(slow_vrect));
   trace unloaded_store (.value(unloaded_vstore));
 
-  // Tolerances follow from the model's step: a node moves at most STEP_VOLTAGE in a step, and a
-  // latency ends on its due time to within the shortest step.
+  // Tolerances follow from the model's step. VSTORE moves at most STEP_VOLTAGE in a step, VRECT's
+  // steps end on the LDU1 levels, and a latency ends on its due time to within the shortest step.
   real level_tolerance, time_tolerance;
   initial begin
     level_tolerance = started.STEP_VOLTAGE;
@@ -342,7 +342,7 @@ module tb_gotjoule;
 
   task check_below(input real power);
     below_power = power;
-    #(WEAK_RUN);
+    #(BELOW_RUN);
     if (below_peak >= ldu1_v_on)
       fail($sformatf("below: VRECT reached %.4f V at %.2f dBm, at or above the on-level", below_peak, power));
     if (below_burst) fail($sformatf("below: a burst came at %.2f dBm", power));
