@@ -222,7 +222,8 @@ sensitivity is the least power at which the core's current at the on-level excee
 there, found from the table's rows and refined by the model's own interpolation.
 
 ``+scenario=figures`` runs the started state at ``+power_dbm`` (-10 unless given) and prints the times of
-the on-level, EN, the clock, the closure and the opening, with VSTORE at the closure and the opening.
+the on-level, EN, the clock, the closure and the opening, with VRECT at EN and VSTORE at the closure
+and the opening.
 
 Tests
 -----

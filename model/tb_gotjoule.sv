@@ -195,16 +195,17 @@ module tb_gotjoule;
 
   // Figures of one run from the started state, at +power_dbm (dBm, -10 unless given)
   task run_figures();
-    real power, t_on, t_enable, t_clock, t_close, v_close, t_open, v_open;
+    real power, t_on, t_enable, v_enable, t_clock, t_close, v_close, t_open, v_open;
     power = -10.0;
     if ($value$plusargs("power_dbm=%f", power)) ;
     started_power = power;
     t_on = -1.0; t_enable = -1.0; t_clock = -1.0; t_close = -1.0; t_open = -1.0;
-    v_close = 99.0; v_open = 99.0;
+    v_enable = 99.0; v_close = 99.0; v_open = 99.0;
     fork
       begin
         @(posedge started.enable);
         t_enable = $realtime;
+        v_enable = started_vrect;
         t_on = started_rect.crossed(ldu1_v_on, 1'b1, t_enable);
       end
       begin
@@ -227,6 +228,7 @@ module tb_gotjoule;
     disable fork;
     $display("t_on_us = %.5f", finite(t_on) && t_on >= 0.0 ? t_on / 1e3 : -1.0);
     $display("t_enable_us = %.5f", t_enable >= 0.0 ? t_enable / 1e3 : -1.0);
+    $display("v_enable = %.5f", v_enable);
     $display("t_clock_us = %.5f", t_clock >= 0.0 ? t_clock / 1e3 : -1.0);
     $display("t_close_us = %.5f", t_close >= 0.0 ? t_close / 1e3 : -1.0);
     $display("v_close = %.5f", v_close);

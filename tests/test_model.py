@@ -47,8 +47,8 @@ def figures(vvp, *args):
         found = re.fullmatch(r"(\w+) = (-?[0-9.]+)", line.strip())
         assert found, f"unparsed line {line!r}"
         values[found.group(1)] = float(found.group(2))
-    assert set(values) == {"t_on_us", "t_enable_us", "t_clock_us", "t_close_us", "v_close", "t_open_us",
-                           "v_open"}
+    assert set(values) == {"t_on_us", "t_enable_us", "v_enable", "t_clock_us", "t_close_us", "v_close",
+                           "t_open_us", "v_open"}
     return values
 
 
@@ -85,8 +85,10 @@ def test_reservoir_ramp_follows_the_core_current(tmp_path, power_dbm, current_ua
 
 
 def test_on_delay_delays_enable_by_exactly_its_time(tmp_path):
+    # VRECT goes on rising at 0.05 V/us through the delay, so EN rises at 1.105 V.
     values = figures(bench(tmp_path))
     assert values["t_enable_us"] - values["t_on_us"] == pytest.approx(0.1, abs=1e-4)
+    assert values["v_enable"] == pytest.approx(1.105, abs=1e-4)
     slower = replaced(ROUND, "ldu1_on_delay = 100e-9", "ldu1_on_delay = 300e-9")
     values = figures(bench(tmp_path / "slower", slower))
     assert values["t_on_us"] == pytest.approx(22.0, abs=1e-4)
@@ -94,11 +96,13 @@ def test_on_delay_delays_enable_by_exactly_its_time(tmp_path):
 
 
 def test_late_reference_holds_enable_back(tmp_path):
-    # VRECT passes 0.8 V at 16 us, so a 10 us ready time holds EN until 26 us plus the on-delay.
+    # VRECT passes 0.8 V at 16 us, so a 10 us ready time holds EN until 26 us plus the on-delay, when
+    # VRECT has reached 1.305 V.
     late = replaced(ROUND, "ldu1_ready_time = 500e-9", "ldu1_ready_time = 10e-6")
     values = figures(bench(tmp_path, late))
     assert values["t_on_us"] == pytest.approx(22.0, abs=1e-4)
     assert values["t_enable_us"] == pytest.approx(26.1, abs=1e-4)
+    assert values["v_enable"] == pytest.approx(1.305, abs=1e-4)
 
 
 def test_storage_ramps_at_the_pump_current(tmp_path):
