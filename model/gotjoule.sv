@@ -192,8 +192,9 @@ module gotjoule #(
     i_pump = clock_on ? pump_output_at(vrect, vstore) : 0.0;
     i_ldu2 = ldu2_at(vstore);
     v_probe = vstore + PROBE_VOLTAGE;
-    g_store = ((i_pump - i_ldu2) - ((clock_on ? pump_output_at(vrect, v_probe) : 0.0) - ldu2_at(v_probe)))
-              / PROBE_VOLTAGE;
+    g_store = 0.0;
+    if (clock_on) g_store = (i_pump - pump_output_at(vrect, v_probe)) / PROBE_VOLTAGE;
+    if (vstore < TAPER_VOLTAGE) g_store = g_store + (ldu2_at(v_probe) - i_ldu2) / PROBE_VOLTAGE;
 
     // switch: i_switch = (VSTORE - VOUT) / R_switch while closed
     g_switch = switch_closed ? 1.0 / switch_resistance : 0.0;
