@@ -147,9 +147,10 @@ moves neither node by more than about 1 mV, unless it is already the shortest. S
 crosses the end of a pending latency, so every edge lands on its due time. A change of the input power
 ends the step in progress.
 
-With hand-made trial parameters at tt, the started scenario took 0.1 s of CPU. A 2 ms run of a 100 nF
-storage took 0.04 s at -5 dBm, where the pump runs continuously, and 2.9 s at -10 dBm, where those
-parameters make LDU1 cycle about once a microsecond.
+With hand-made trial parameters at tt, the started scenario took 0.1 s of CPU. A 300 ms run of a 100 nF
+storage from 0 V at -5 dBm, where the pump runs continuously, took 2.8 s and gave four bursts. At -14 dBm
+those parameters make LDU1 cycle every 1.8 us, and 20 ms took 14 s, so a run in that mode costs about
+0.7 s of CPU for each millisecond.
 
 Limits
 ------
