@@ -24,7 +24,7 @@ def compile_bench(tmp_path, params):
         (folder / "gotjoule_params.svh").write_text(params)
     out = tmp_path / "tb_gotjoule.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out)] + SOURCES,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=120, cwd=tmp_path)
     return result, out
 
 
@@ -157,7 +157,8 @@ def mutated_bench(tmp_path, old, new):
     (folder / "gotjoule_params.svh").write_text(ROUND)
     out = tmp_path / "mutated.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out), SOURCES[0],
-                            str(tmp_path / "mutated.sv")], capture_output=True, text=True, timeout=120)
+                            str(tmp_path / "mutated.sv")], capture_output=True, text=True, timeout=120,
+                           cwd=tmp_path)
     assert built.returncode == 0, built.stderr
     return out
 
