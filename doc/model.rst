@@ -5,7 +5,7 @@ Real-number model
 It takes the available RF power and gives the reservoir voltage, the storage voltage, the MCU supply and
 the states of the output switch and the clock. Every current, level and latency in it comes from tables
 that the block simulations produce at one corner, so the same source serves every corner. It runs in
-Icarus Verilog 13 and is fast enough for a 100 nF storage over hundreds of milliseconds.
+Icarus Verilog 13.
 
 The model follows the two halves of the circuit. The core's mean current charges the 20 pF reservoir
 (VRECT) against the load of the first half. LDU1 enables the VCO and pump when VRECT reaches its on-level
