@@ -190,9 +190,9 @@ Parameters at a corner
 The parameters are produced by the ``model`` bench of the sign-off configuration, which simulates the
 blocks at the corner and writes ``gotjoule_params.svh``. Its first line names the command and the corner
 that produced it, and the file must not be edited. A measurement that fails stops the characterisation,
-so no include holds a default in place of a measured value. The same bench runs the started scenario and
-compares the time to the first closure with the transistors at tt, which the specification holds to
-within 15%.
+so no include holds a default in place of a measured value. The same bench runs the started scenario,
+and its time to the first closure must lie within 15% of the transistors' at tt, as the specification
+requires.
 
 Testbench
 ---------
@@ -218,7 +218,8 @@ status if the switch has not closed within 1 ms.
 * 1 dB below the sensitivity that the tables give, VRECT never reaches the on-level and no burst comes
   in 20 ms with 100 nF.
 
-A level is held to 1 mV, the most that a step moves a node, and a time to 0.5 ns, the shortest step. The
+A level is held to 1 mV, the most that a step moves VSTORE (VRECT's steps end on the LDU1 levels), and a
+time to 0.5 ns, the shortest step. The
 sensitivity is the least power at which the core's current at the on-level exceeds the idle current
 there, found from the table's rows and refined by the model's own interpolation.
 
