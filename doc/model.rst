@@ -187,6 +187,34 @@ axis that does not ascend stops the run at time zero.
 Parameters at a corner
 ----------------------
 
+The include holds the following tables and numbers, in SI units with powers in dBm. Every axis
+ascends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Holds
+   * - ``core_current``
+     - the core's mean current into VRECT (clamp included) against ``core_power_dbm`` and ``core_vrect``
+   * - ``reservoir_capacitance``
+     - the reservoir
+   * - ``idle_current``
+     - the first half's current with the pump off, against ``idle_vrect``
+   * - ``pump_input``, ``pump_output``
+     - the first half's current from VRECT and the pump's current into VSTORE with the clock running,
+       against ``pump_vrect`` and ``pump_vstore``
+   * - ``stopped_current``
+     - the first half's current with EN high and the clock stopped, against ``pump_vrect``
+   * - ``ldu1_v_*``, ``ldu2_v_*``
+     - the levels of the latencies table
+   * - ``ldu1_ready_time``, ``ldu1_on_delay``, ``ldu1_off_delay``, ``vco_start_time``, ``ldu2_*_delay``
+     - the latencies
+   * - ``ldu2_current_open``, ``ldu2_current_closed``
+     - LDU2's current at 3.0 V in each switch state, the MCU excluded
+   * - ``switch_resistance``
+     - the closed switch at 3.0 V and 10 uA
+
 The parameters are produced by the ``model`` bench of the sign-off configuration, which simulates the
 blocks at the corner and writes ``gotjoule_params.svh``. Its first line names the command and the corner
 that produced it, and the file must not be edited. A measurement that fails stops the characterisation,
