@@ -25,7 +25,7 @@ Ports and parameters
    * - ``rf_power_dbm``
      - input real
      - available power at the source, dBm. A value that is not a number counts as -200 dBm, which is no
-       field.
+       field, and so does an input left unconnected.
    * - ``vrect``
      - output real
      - reservoir voltage, V

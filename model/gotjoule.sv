@@ -10,9 +10,10 @@ module gotjoule #(
   parameter real STORE_CAPACITANCE = 100e-9,
   parameter real STORE_START = 0.0,
   parameter real LOAD_RESISTANCE = 300e3,
-  parameter real LOAD_CAPACITANCE = 1e-12
+  parameter real LOAD_CAPACITANCE = 1e-12,
+  localparam real FLOOR_DBM = -200.0
 ) (
-  input  real  rf_power_dbm,
+  input  real  rf_power_dbm = FLOOR_DBM,
   output real  vrect = 0.0,
   output real  vstore = STORE_START,
   output real  vout = 0.0,
@@ -22,8 +23,7 @@ module gotjoule #(
 
   `include "gotjoule_params.svh"
 
-  // Model constants
-  localparam real FLOOR_DBM = -200.0;
+  // Model constants, with FLOOR_DBM in the header so that an unconnected power input means no field
   localparam real STEP_VOLTAGE = 1e-3;
   localparam real STEP_MIN = 0.5e-9;
   localparam real STEP_MAX = 10e-6;
