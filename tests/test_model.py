@@ -197,3 +197,34 @@ def test_descending_axis_fails_at_time_zero(tmp_path):
     result = run(bench(tmp_path, descending), "+scenario=started")
     assert result.returncode != 0
     assert "core_vrect is not ascending" in result.stdout + result.stderr
+
+
+UNCONNECTED = """`timescale 1ns/1ps
+module unconnected_top;
+  real vrect, vstore, vout;
+  logic switch_closed, clock_on;
+  gotjoule #(.STORE_CAPACITANCE(10e-12), .STORE_START(2.9)) dut (
+    .vrect(vrect), .vstore(vstore), .vout(vout), .switch_closed(switch_closed), .clock_on(clock_on));
+  initial begin
+    #100000;
+    $display("vrect = %.6f", vrect);
+    $display("enable = %b", dut.enable);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_unconnected_power_means_no_field(tmp_path):
+    # At 0 dBm the round core would lift VRECT to 1.1 V in 11 us, so 100 us without charge shows no field.
+    (tmp_path / "top.sv").write_text(UNCONNECTED)
+    folder = tmp_path / "params"
+    folder.mkdir()
+    (folder / "gotjoule_params.svh").write_text(ROUND)
+    out = tmp_path / "top.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out), str(tmp_path / "top.sv"),
+                            SOURCES[1]], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert built.returncode == 0, built.stderr
+    result = run(out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["vrect = 0.000000", "enable = 0"]
