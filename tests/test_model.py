@@ -182,14 +182,18 @@ def test_unknown_scenario_fails(tmp_path):
 
 
 def test_missing_include_fails_to_compile(tmp_path):
+    bench(tmp_path / "intact")
     result, _ = compile_bench(tmp_path, None)
     assert result.returncode != 0
+    assert "gotjoule_params.svh not found" in result.stdout + result.stderr
 
 
 def test_garbled_include_fails_to_compile(tmp_path):
+    bench(tmp_path / "intact")
     garbled = ROUND[: ROUND.index("'{1.0e-6, 1.0e-6")] + "\n" + ROUND[ROUND.index("real reservoir"):]
     result, _ = compile_bench(tmp_path, garbled)
     assert result.returncode != 0
+    assert "gotjoule_params.svh:11: syntax error" in result.stdout + result.stderr
 
 
 def test_descending_axis_fails_at_time_zero(tmp_path):
