@@ -196,8 +196,10 @@ module tb_gotjoule;
   // Figures of one run from the started state, at +power_dbm (dBm, -10 unless given)
   task run_figures();
     real power, t_on, t_enable, v_enable, t_clock, t_close, v_close, t_open, v_open;
+    string text, rest;
     power = -10.0;
-    if ($value$plusargs("power_dbm=%f", power)) ;
+    if ($value$plusargs("power_dbm=%s", text) && $sscanf(text, "%f%s", power, rest) != 1)
+      fail($sformatf("+power_dbm=%s is not a number", text));
     started_power = power;
     t_on = -1.0; t_enable = -1.0; t_clock = -1.0; t_close = -1.0; t_open = -1.0;
     v_enable = 99.0; v_close = 99.0; v_open = 99.0;

@@ -181,6 +181,13 @@ def test_unknown_scenario_fails(tmp_path):
     assert "tb_gotjoule: FAIL" in result.stdout
 
 
+@pytest.mark.parametrize("text", ["abc", "-14x", ""])
+def test_garbled_power_fails(tmp_path, text):
+    result = run(bench(tmp_path), "+scenario=figures", f"+power_dbm={text}")
+    assert result.returncode != 0
+    assert "tb_gotjoule: FAIL" in result.stdout
+
+
 def test_missing_include_fails_to_compile(tmp_path):
     bench(tmp_path / "intact")
     result, _ = compile_bench(tmp_path, None)
