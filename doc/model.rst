@@ -266,8 +266,10 @@ switch closes at 23.7 us and 3.01 V. The tests also cover the interpolation in d
 table, a late reference, LDU2's current and the burst's decay through the switch and the MCU. A pump with
 its sign swapped never closes, and two altered copies of the model (a late EN and a switch that closes at
 the stop level) must fail the checks. Both scenarios pass on the round set. A missing include and a
-garbled one must fail to compile, and a descending axis must stop the run. A test that cannot find
-``iverilog`` fails.
+garbled one must fail to compile, and a descending axis must stop the run. An unconnected power input
+must charge nothing, and a power that does not parse must fail the figures scenario. A test that cannot
+find ``iverilog`` fails. The tests need Icarus 13, since Icarus 12 cannot initialise the include's
+arrays.
 
 The model has been run on the round set and on hand-made trial parameters only. Its agreement with the
 transistors waits for the characterisation's tables.
