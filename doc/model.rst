@@ -143,9 +143,9 @@ Integration
 Between table points every current is linear in VRECT, so VRECT is stepped exactly along its exponential
 from one table point or LDU1 level to the next. VSTORE and VOUT are solved together with a linearly
 implicit Euler step, since the closed switch couples them far more tightly than any step. Such a step
-moves neither node by more than about 1 mV, unless it is already the shortest. Steps lie between 0.5 ns and 10 us, except that a step never
-crosses the end of a pending latency, so every edge lands on its due time. A change of the input power
-ends the step in progress.
+moves neither node by more than about 1 mV, unless it is already the shortest. Steps lie between 0.5 ns
+and 10 us, except that a step never crosses the end of a pending latency, so every edge lands on its due
+time. A change of the input power ends the step in progress.
 
 With hand-made trial parameters at tt, the started scenario took 0.1 s of CPU. A 300 ms run of a 100 nF
 storage from 0 V at -5 dBm, where the pump runs continuously, took 2.8 s and gave four bursts. At -14 dBm

@@ -146,7 +146,8 @@ module tb_gotjoule;
     end
     lower = core_on_level(row - 1);
     upper = core_on_level(row);
-    return core_power_dbm[row - 1] + (core_power_dbm[row] - core_power_dbm[row - 1]) * (idle_on_level() - lower) / (upper - lower);
+    return core_power_dbm[row - 1]
+           + (core_power_dbm[row] - core_power_dbm[row - 1]) * (idle_on_level() - lower) / (upper - lower);
   endfunction
 
   // EN rises ldu1_on_delay after VRECT crossed the on-level, or after the reference became ready if
@@ -308,7 +309,8 @@ module tb_gotjoule;
     t_edge = $realtime;
     check_enable_rise("slow", t_edge, slow_rect.at(t_edge - ldu1_on_delay * NS),
                       slow_rect.crossed(ldu1_v_ready, 1'b1, t_edge), level_path);
-    if (!level_path) fail($sformatf("slow: the reference was not ready when VRECT crossed the on-level at %.2f dBm", power));
+    if (!level_path)
+      fail($sformatf("slow: the reference was not ready when VRECT crossed the on-level at %.2f dBm", power));
 
     slow_power = FLOOR_DBM;
     fork
