@@ -66,12 +66,6 @@ module gotjoule #(
   // A search starts from the segment it found last, since the nodes move little between steps.
   int core_i = 0, core_j = 0, idle_j = 0, pump_i = 0, pump_j = 0;
 
-  function real unit(input real position);
-    if (position < 0.0) return 0.0;
-    if (position > 1.0) return 1.0;
-    return position;
-  endfunction
-
   function real watts(input real dbm);
     return 1e-3 * 10.0 ** (dbm / 10.0);
   endfunction
@@ -91,12 +85,14 @@ module gotjoule #(
     while (j > 0 && v < core_vrect[j]) j--;
     while (j < CORE_POINTS - 2 && v >= core_vrect[j + 1]) j++;
     core_j = j;
-    along_v = unit((v - core_vrect[j]) / (core_vrect[j + 1] - core_vrect[j]));
+    along_v = (v - core_vrect[j]) / (core_vrect[j + 1] - core_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
     i = core_i;
     while (i > 0 && power_dbm < core_power_dbm[i]) i--;
     while (i < CORE_POWERS - 2 && power_dbm >= core_power_dbm[i + 1]) i++;
     core_i = i;
-    along_p = unit((power_dbm - core_power_dbm[i]) / (core_power_dbm[i + 1] - core_power_dbm[i]));
+    along_p = (power_dbm - core_power_dbm[i]) / (core_power_dbm[i + 1] - core_power_dbm[i]);
+    along_p = along_p < 0.0 ? 0.0 : along_p > 1.0 ? 1.0 : along_p;
     lower = (1.0 - along_v) * core_current[i][j] + along_v * core_current[i][j + 1];
     upper = (1.0 - along_v) * core_current[i + 1][j] + along_v * core_current[i + 1][j + 1];
 
@@ -109,28 +105,32 @@ module gotjoule #(
   // First half with the pump off
   function real idle_at(input real v);
     int j;
-    real along_v;
+    real along_v, current;
     j = idle_j;
     while (j > 0 && v < idle_vrect[j]) j--;
     while (j < IDLE_POINTS - 2 && v >= idle_vrect[j + 1]) j++;
     idle_j = j;
-    along_v = unit((v - idle_vrect[j]) / (idle_vrect[j + 1] - idle_vrect[j]));
-    return taper(v) * ((1.0 - along_v) * idle_current[j] + along_v * idle_current[j + 1]);
+    along_v = (v - idle_vrect[j]) / (idle_vrect[j + 1] - idle_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
+    current = (1.0 - along_v) * idle_current[j] + along_v * idle_current[j + 1];
+    return v < TAPER_VOLTAGE ? current * taper(v) : current;
   endfunction
 
   // First half with the clock stopped
   function real stopped_at(input real v);
     int j;
-    real along_v;
+    real along_v, current;
     j = pump_i;
     while (j > 0 && v < pump_vrect[j]) j--;
     while (j < PUMP_RECT_POINTS - 2 && v >= pump_vrect[j + 1]) j++;
     pump_i = j;
-    along_v = unit((v - pump_vrect[j]) / (pump_vrect[j + 1] - pump_vrect[j]));
-    return taper(v) * ((1.0 - along_v) * stopped_current[j] + along_v * stopped_current[j + 1]);
+    along_v = (v - pump_vrect[j]) / (pump_vrect[j + 1] - pump_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
+    current = (1.0 - along_v) * stopped_current[j] + along_v * stopped_current[j + 1];
+    return v < TAPER_VOLTAGE ? current * taper(v) : current;
   endfunction
 
-  // Pump tables, bilinear in VRECT and VSTORE
+  // Pump tables, bilinear in VRECT and VSTORE: the output current, or else the input current
   function real pump_at(input logic output_side, input real v_r, input real v_s);
     int i, j;
     real along_r, along_s, lower, upper;
@@ -138,28 +138,23 @@ module gotjoule #(
     while (i > 0 && v_r < pump_vrect[i]) i--;
     while (i < PUMP_RECT_POINTS - 2 && v_r >= pump_vrect[i + 1]) i++;
     pump_i = i;
-    along_r = unit((v_r - pump_vrect[i]) / (pump_vrect[i + 1] - pump_vrect[i]));
+    along_r = (v_r - pump_vrect[i]) / (pump_vrect[i + 1] - pump_vrect[i]);
+    along_r = along_r < 0.0 ? 0.0 : along_r > 1.0 ? 1.0 : along_r;
     j = pump_j;
     while (j > 0 && v_s < pump_vstore[j]) j--;
     while (j < PUMP_STORE_POINTS - 2 && v_s >= pump_vstore[j + 1]) j++;
     pump_j = j;
-    along_s = unit((v_s - pump_vstore[j]) / (pump_vstore[j + 1] - pump_vstore[j]));
+    along_s = (v_s - pump_vstore[j]) / (pump_vstore[j + 1] - pump_vstore[j]);
+    along_s = along_s < 0.0 ? 0.0 : along_s > 1.0 ? 1.0 : along_s;
     if (output_side) begin
       lower = (1.0 - along_s) * pump_output[i][j] + along_s * pump_output[i][j + 1];
       upper = (1.0 - along_s) * pump_output[i + 1][j] + along_s * pump_output[i + 1][j + 1];
-    end else begin
-      lower = (1.0 - along_s) * pump_input[i][j] + along_s * pump_input[i][j + 1];
-      upper = (1.0 - along_s) * pump_input[i + 1][j] + along_s * pump_input[i + 1][j + 1];
+      return (1.0 - along_r) * lower + along_r * upper;
     end
-    return (1.0 - along_r) * lower + along_r * upper;
-  endfunction
-
-  function real pump_input_at(input real v_r, input real v_s);
-    return taper(v_r) * pump_at(1'b0, v_r, v_s);
-  endfunction
-
-  function real pump_output_at(input real v_r, input real v_s);
-    return pump_at(1'b1, v_r, v_s);
+    lower = (1.0 - along_s) * pump_input[i][j] + along_s * pump_input[i][j + 1];
+    upper = (1.0 - along_s) * pump_input[i + 1][j] + along_s * pump_input[i + 1][j + 1];
+    return v_r < TAPER_VOLTAGE ? ((1.0 - along_r) * lower + along_r * upper) * taper(v_r)
+                               : (1.0 - along_r) * lower + along_r * upper;
   endfunction
 
   // Current drawn from VRECT by the first half in its present state. Until the first clock edge the
@@ -167,11 +162,11 @@ module gotjoule #(
   function real first_half_at(input real v_r, input real v_s);
     if (!enable) return idle_at(v_r);
     if (!clock_on) return stopped_at(v_r);
-    return pump_input_at(v_r, v_s);
+    return pump_at(1'b0, v_r, v_s);
   endfunction
 
   function real ldu2_at(input real v_s);
-    return taper(v_s) * (switch_closed ? ldu2_current_closed : ldu2_current_open);
+    return (switch_closed ? ldu2_current_closed : ldu2_current_open) * (v_s < TAPER_VOLTAGE ? taper(v_s) : 1.0);
   endfunction
 
   // Currents at the present state
@@ -189,11 +184,11 @@ module gotjoule #(
              / (v_probe - vrect);
 
     // storage: C_s dVSTORE/dt = i_pump - i_ldu2 - i_switch
-    i_pump = clock_on ? pump_output_at(vrect, vstore) : 0.0;
+    i_pump = clock_on ? pump_at(1'b1, vrect, vstore) : 0.0;
     i_ldu2 = ldu2_at(vstore);
     v_probe = vstore + PROBE_VOLTAGE;
     g_store = 0.0;
-    if (clock_on) g_store = (i_pump - pump_output_at(vrect, v_probe)) / PROBE_VOLTAGE;
+    if (clock_on) g_store = (i_pump - pump_at(1'b1, vrect, v_probe)) / PROBE_VOLTAGE;
     if (vstore < TAPER_VOLTAGE) g_store = g_store + (ldu2_at(v_probe) - i_ldu2) / PROBE_VOLTAGE;
 
     // switch: i_switch = (VSTORE - VOUT) / R_switch while closed
@@ -208,30 +203,46 @@ module gotjoule #(
     if (g_store < 0.0) g_store = 0.0;
   endtask
 
-  // Nearest table point or LDU1 level beyond v in the direction of travel, slightly overshot so that
-  // the next step starts in the next segment. Points of the tables not in use only shorten a step.
-  function real next_point(input real v, input bit rising);
-    real target;
-    target = rising ? NEVER : -NEVER;
-    target = nearer(target, v, rising, core_vrect[core_j]);
-    target = nearer(target, v, rising, core_vrect[core_j + 1]);
-    target = nearer(target, v, rising, idle_vrect[idle_j]);
-    target = nearer(target, v, rising, idle_vrect[idle_j + 1]);
-    target = nearer(target, v, rising, pump_vrect[pump_i]);
-    target = nearer(target, v, rising, pump_vrect[pump_i + 1]);
-    target = nearer(target, v, rising, 0.0);
-    target = nearer(target, v, rising, TAPER_VOLTAGE);
-    target = nearer(target, v, rising, ldu1_v_ready);
-    target = nearer(target, v, rising, ldu1_v_on);
-    target = nearer(target, v, rising, ldu1_v_off);
-    if (target == NEVER || target == -NEVER) return target;
-    return rising ? target + OVERSHOOT : target - OVERSHOOT;
-  endfunction
+  // Every VRECT at which a current of the reservoir changes its slope or an LDU1 level lies, in
+  // ascending order. A step of VRECT ends at the next of them, slightly overshot so that the next step
+  // starts beyond it. Points of the tables not in use only shorten a step.
+  localparam int RECT_POINTS = CORE_POINTS + IDLE_POINTS + PUMP_RECT_POINTS + 5;
+  real rect_points [0:RECT_POINTS-1];
+  int rect_k = 0;
 
-  function real nearer(input real target, input real v, input bit rising, input real point);
-    if (rising && point > v && point < target) return point;
-    if (!rising && point < v && point > target) return point;
-    return target;
+  task sort_rect_points();
+    int n;
+    real point;
+    n = 0;
+    for (int i = 0; i < CORE_POINTS; i++) rect_points[n++] = core_vrect[i];
+    for (int i = 0; i < IDLE_POINTS; i++) rect_points[n++] = idle_vrect[i];
+    for (int i = 0; i < PUMP_RECT_POINTS; i++) rect_points[n++] = pump_vrect[i];
+    rect_points[n++] = 0.0;
+    rect_points[n++] = TAPER_VOLTAGE;
+    rect_points[n++] = ldu1_v_ready;
+    rect_points[n++] = ldu1_v_on;
+    rect_points[n++] = ldu1_v_off;
+    for (int i = 1; i < RECT_POINTS; i++) begin
+      point = rect_points[i];
+      n = i;
+      while (n > 0 && rect_points[n - 1] > point) begin
+        rect_points[n] = rect_points[n - 1];
+        n--;
+      end
+      rect_points[n] = point;
+    end
+  endtask
+
+  function real next_point(input real v, input bit rising);
+    int k;
+    k = rect_k;
+    while (k > 0 && v < rect_points[k]) k--;
+    while (k < RECT_POINTS - 1 && v >= rect_points[k + 1]) k++;
+    rect_k = k;
+    if (rising && v < rect_points[k]) return rect_points[k] + OVERSHOOT;
+    if (rising) return k < RECT_POINTS - 1 ? rect_points[k + 1] + OVERSHOOT : NEVER;
+    while (k > 0 && rect_points[k] >= v) k--;
+    return rect_points[k] < v ? rect_points[k] - OVERSHOOT : -NEVER;
   endfunction
 
   // Time for a node with a current linear in its voltage (i at v, falling by g a volt) to reach u
@@ -416,6 +427,7 @@ module gotjoule #(
   initial begin : integration
     real now;
     check_tables();
+    sort_rect_points();
 
     // LDU2 starts settled for its storage, with the switch open and STOP low whatever the storage holds.
     if (vstore > ldu2_v_close) close_crossed = 0.0;
