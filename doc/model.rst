@@ -148,9 +148,9 @@ and 10 us, except that a step never crosses the end of a pending latency, so eve
 time. A change of the input power ends the step in progress.
 
 With hand-made trial parameters at tt, the started scenario took 0.1 s of CPU. A 300 ms run of a 100 nF
-storage from 0 V at -5 dBm, where the pump runs continuously, took 2.8 s and gave four bursts. At -14
+storage from 0 V at -5 dBm, where the pump runs continuously, took 2.3 s and gave four bursts. At -14
 and -10 dBm those parameters make LDU1 cycle every 1.8 and 1.2 us while the storage is low, and 20 ms
-took 14 and 22 s. A run that cycles costs about twenty steps a cycle, so its CPU time follows the number
+took 16 and 21 s. A run that cycles costs about twenty steps a cycle, so its CPU time follows the number
 of cycles.
 
 Limits
