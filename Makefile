@@ -60,8 +60,8 @@ records: layout
 	for corner in ss_cold ff_hot; do $(RECORDS) rect_boost --corner $$corner --schematic --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) clamp_dc --corner $$corner --samples 0 || exit 1; done
 	for corner in $(CORNERS); do $(RECORDS) vco_pump --corner $$corner --samples 0 || exit 1; done
-	$(RECORDS) pce_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/pce_sweep
-	@git describe --always --dirty > build/records/pce_sweep/commit 2>/dev/null || echo unknown > build/records/pce_sweep/commit
+	rm -f build/records/pce_sweep/commit
+	$(MAKE) build/records/pce_sweep/commit
 
 # Whole circuit at -14 dBm, storage from 0 V and from 2.9 V, one ngspice a run
 discontinuous: layout
@@ -89,8 +89,27 @@ first_burst:
 	@for corner in $(BURST_CORNERS); do head -n 1 build/first_burst_$$corner.log; done
 	$(PYTHON) -m harvest.plot build/first_burst/tt/spec/first_burst/tt/first_burst.txt build/first_burst_tt.png
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# Model records: each corner's tables from the model bench, then the long model runs, into build/model
+model: layout
+	$(PYTHON) -m pytest -q tests/test_model.py
+	$(PYTHON) -m harvest.model_records
+	@git describe --always --dirty > build/model/commit 2>/dev/null || echo unknown > build/model/commit
+
+# The datasheet reads the last sign-off run, the PCE sweep and the model records, and makes any that is
+# missing first.
+build/signoff.commit:
+	$(MAKE) signoff || true
+	@test -s build/signoff/gotjoule/spec/values.csv
+
+build/records/pce_sweep/commit: | layout
+	$(RECORDS) pce_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/pce_sweep
+	@git describe --always --dirty > $@ 2>/dev/null || echo unknown > $@
+
+build/model/commit:
+	$(MAKE) model
+
+datasheet: build/signoff.commit build/records/pce_sweep/commit build/model/commit
+	$(PYTHON) -m harvest.datasheet
 
 clean:
 	rm -rf build
