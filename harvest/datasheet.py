@@ -349,8 +349,8 @@ def build(root, out):
     add("|---|---|---|---|")
     for corner, records in model_sweep.items():
         for record in records:
-            first = "none" if record["t_first_burst_s"] < 0 else format_number(record["t_first_burst_s"] * 1e3)
-            period = "none" if record["burst_period_s"] < 0 else format_number(record["burst_period_s"] * 1e3)
+            first = "none in 1 s" if record["t_first_burst_s"] < 0 else format_number(record["t_first_burst_s"] * 1e3)
+            period = "none in 1 s" if record["burst_period_s"] < 0 else format_number(record["burst_period_s"] * 1e3)
             add(f"| {corner} | {record['power_dbm']:g} | {first} | {period} |")
     add("")
     add("![Time to the first burst](datasheet/first_burst.png)")

@@ -13,14 +13,15 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 POWERS = [-14, -13, -12, -11, -10, -9, -8, -7, -6, -5]
 STORE_CAPACITANCE = 100e-9
 
-# From an empty 100 nF storage the first burst takes up to about a second at -14 dBm.
-SWEEP_LIMIT_S = 4.0
+# A run that gives no second closing within a second of model time reports -1. At -14 dBm the model takes
+# about ten minutes of CPU for that second, while LDU1 cycles.
+SWEEP_LIMIT_S = 1.0
 
-# -14 dBm from 2.9 V: long enough for the storage to rise by a tenth of a volt on a microamp
+# -14 dBm from 2.9 V: long enough to show the storage rising, short of the closing level
 LOW_POWER_DBM = -14
 LOW_POWER_START = 2.9
-LOW_POWER_LIMIT_S = 0.02
-LOW_POWER_INTERVAL_S = 2e-5
+LOW_POWER_LIMIT_S = 0.005
+LOW_POWER_INTERVAL_S = 1e-5
 
 FIGURES = ("t_first_burst_s", "burst_period_s", "vstore_end")
 
