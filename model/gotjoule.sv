@@ -368,13 +368,20 @@ module gotjoule #(
       dt = min_step(dt, node_step(reservoir_capacitance, i_core - i_first_half, g_rect > 0.0 ? g_rect : 0.0));
     dt = min_step(dt, node_step(STORE_CAPACITANCE, i_pump - i_ldu2 - i_switch, g_store + g_switch));
     dt = min_step(dt, node_step(LOAD_CAPACITANCE, i_switch - i_load, g_switch + g_load));
+
+    // A closed switch holds VSTORE and VOUT together, so each node's own limit above says nothing about
+    // how far the pair moves. The pair is limited as one node.
+    if (switch_closed)
+      dt = min_step(dt, node_step(STORE_CAPACITANCE + LOAD_CAPACITANCE, i_pump - i_ldu2 - i_load,
+                                  g_store + g_load));
     if (dt > STEP_MAX) dt = STEP_MAX;
     if (!(dt >= STEP_MIN)) dt = STEP_MIN;
 
     // We stop short of any LDU2 level whose delayed edge could fall inside the step, so that every
     // edge lands on its due time. The slope is the explicit one, which the implicit step never outruns.
     // VRECT needs no such limit, since its steps end on the LDU1 levels.
-    store_slope = (i_pump - i_ldu2 - i_switch) / STORE_CAPACITANCE;
+    store_slope = switch_closed ? (i_pump - i_ldu2 - i_load) / (STORE_CAPACITANCE + LOAD_CAPACITANCE)
+                                : (i_pump - i_ldu2) / STORE_CAPACITANCE;
     if (!switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_close, ldu2_close_delay));
     if (switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_open, ldu2_open_delay));
     if (!stop) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_stop, ldu2_stop_delay));
