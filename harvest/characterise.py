@@ -1,0 +1,451 @@
+"""Block characterisation at the corner, the model's parameter include, and the model run in Icarus."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from . import params, rf
+from .measure import (MeasurementError, crossing, crossings, delay, mean, period_mean, read_vectors, settle_time,
+                      value_at)
+
+COMMAND = "python3 -m harvest.characterise"
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+CORE_POWERS = [-22.0, -18.0, -14.0, -10.0, -7.0, -5.0]
+CORE_VRECT = [round(0.1 * k, 1) for k in range(19)]
+CORE_RAMP = 2.5e-6
+CORE_PERIODS = 24
+
+PUMP_HIGH_RECT = [1.1, 1.3, 1.5, 1.75]
+PUMP_VSTORE = [0.0, 1.2, 2.2, 2.8, 3.2, 3.6]
+PUMP_SETTLE = 0.35e-6
+PUMP_HOLD = 1.0e-6
+
+IDLE_POINTS = 10
+IDLE_HOLD = 4e-6
+
+
+class SimulationError(RuntimeError):
+    """ngspice did not finish a deck."""
+
+
+class Waveform:
+    """A piecewise-linear drive built segment by segment, with named instants for the measurements."""
+
+    def __init__(self, level=0.0):
+        self.points = [(0.0, level)]
+        self.marks = {}
+
+    @property
+    def time(self):
+        return self.points[-1][0]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def hold(self, duration):
+        if duration < 0:
+            raise ValueError(f"negative hold of {duration:.6g} s")
+        if duration > 0:
+            self.points.append((self.time + duration, self.level))
+        return self
+
+    def until(self, time):
+        return self.hold(time - self.time)
+
+    def ramp(self, level, rate, resolution=None):
+        """To level at rate volts a second (its magnitude).
+
+        With a resolution, the ramp is cut into collinear pieces of that length, whose corners are
+        breakpoints that keep ngspice's time step short through an edge that a delay is read from.
+        """
+        start, origin = self.time, self.level
+        duration = abs(level - origin) / rate
+        pieces = max(1, round(duration / resolution)) if resolution else 1
+        for k in range(1, pieces + 1):
+            self.points.append((start + duration * k / pieces, origin + (level - origin) * k / pieces))
+        return self
+
+    def step(self, level, edge=50e-9):
+        self.points.append((self.time + edge, level))
+        return self
+
+    def mark(self, name):
+        self.marks[name] = self.time
+        return self
+
+    def pwl(self):
+        return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in self.points) + ")"
+
+
+class Bench:
+    """Writes decks into the run folder, runs ngspice one deck at a time and reads their waveforms."""
+
+    def __init__(self, folder, header, netlist, report=print):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.report = report
+        self.cpu_seconds = 0.0
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(
+            SPICEINIT + f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
+
+    def run(self, name, title, lines, circuit, vectors, step, stop, klu=False):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        waveform = self.folder / f"{name}.txt"
+        waveform.unlink(missing_ok=True)
+        text = [
+            title,
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *lines,
+            f".include {circuit}",
+            ".control",
+            "set num_threads=1",
+            *(["option klu"] if klu else []),
+            "save " + " ".join(vectors),
+            f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"wrdata {waveform.name} " + " ".join(vectors),
+            ".endc",
+            ".end",
+        ]
+        deck.write_text("\n".join(text) + "\n")
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name],
+                                cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu_seconds += seconds
+        self.report(f"{name}: {seconds:.1f} CPU s")
+
+        if result.returncode != 0:
+            raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+        text = log.read_text(errors="replace") if log.exists() else ""
+        for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
+            if marker in text:
+                raise SimulationError(f"{deck}: ngspice reported '{marker}', see {log}")
+        columns = read_vectors(waveform, vectors)
+        if columns["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{deck}: the run stopped at {columns['time'][-1]:.6g} s of {stop:.6g} s")
+        return columns
+
+
+def relative(a, b, scale=0.5):
+    """a less scale times b, sample by sample: a logic level judged against half its own supply."""
+    return [x - scale * y for x, y in zip(a, b)]
+
+
+def clock_edges(times, clock, supply, start, stop):
+    """Rising edges of a clock through half of its supply between start and stop."""
+    return crossings(times, relative(clock, supply), 0.0, "rise", start, stop)
+
+
+def whole_period_mean(times, values, edges, start, stop):
+    """Mean over the whole clock periods that lie between start and stop."""
+    inside = [t for t in edges if start <= t <= stop]
+    if len(inside) < 2:
+        raise MeasurementError(f"fewer than two clock edges between {start:.6g} and {stop:.6g} s")
+    return mean(times, values, inside[0], inside[-1])
+
+
+# core
+def characterise_core(bench):
+    table = []
+    for power in CORE_POWERS:
+        start, top = 0.2e-6, 0.2e-6 + CORE_RAMP
+        fall, end = top + 20e-9, top + 20e-9 + CORE_RAMP
+        name = f"core_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
+        lines = [f".param p_dbm={power} v_low=-0.05 v_high=1.9",
+                 f".param t_rise={start:.9g} t_top={top:.9g} t_fall={fall:.9g} t_end={end:.9g}"]
+        step = rf.PERIOD / rf.STEPS_PER_PERIOD
+        wave = bench.run(name, f"core at {power} dBm, VRECT up and down", lines, "benches/model_core.cir",
+                         ["v(VRECT)", "i(vmeter)"], step, end, klu=True)
+        t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
+        row = []
+        for level in CORE_VRECT:
+            up = period_mean(t, i, crossing(t, v, level, "rise", start, top), rf.PERIOD, CORE_PERIODS)
+            down = period_mean(t, i, crossing(t, v, level, "fall", fall, end), rf.PERIOD, CORE_PERIODS)
+            row.append(0.5 * (up + down))
+        table.append(row)
+    return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
+
+
+# reservoir
+def characterise_reservoir(bench):
+    drive = Waveform(0.5).hold(0.2e-6).mark("up").ramp(1.5, 1e6).mark("top").hold(0.1e-6)
+    drive.mark("down").ramp(0.5, 1e6).mark("end").hold(0.1e-6)
+    wave = bench.run("reservoir", "reservoir capacitance", [f"vforce force 0 {drive.pwl()}"],
+                     "benches/model_reservoir.cir", ["v(VRECT)", "i(vmeter)"], 1e-9, drive.time)
+    t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
+    window = 0.2e-6
+    charge = []
+    for edge, start, stop in (("rise", "up", "top"), ("fall", "down", "end")):
+        centre = crossing(t, v, 1.0, edge, drive.marks[start], drive.marks[stop])
+        slope = (value_at(t, v, centre + window / 2) - value_at(t, v, centre - window / 2)) / window
+        charge.append((mean(t, i, centre - window / 2, centre + window / 2), slope))
+    (i_up, s_up), (i_down, s_down) = charge
+    capacitance = (i_up - i_down) / (s_up - s_down)
+    if capacitance <= 0:
+        raise MeasurementError(f"reservoir capacitance {capacitance:.4g} F is not positive")
+    return {"reservoir_capacitance": capacitance}
+
+
+# LDU1 alone
+def characterise_ldu1(bench):
+    drive = Waveform(0.0).mark("rise").ramp(1.0, 1e6).hold(5e-6).mark("ready")
+    drive.ramp(1.25, 10e3).mark("top").hold(1e-6).mark("fall").ramp(0.82, 10e3).mark("end")
+    vectors = ["v(VRECT)", "v(EN)", "v(xldu1.nrdy)", "v(xldu1.vref)"]
+    wave = bench.run("ldu1", "LDU1: reference start on a 1 V/us rise, then slow levels",
+                     [f"vforce rect_force 0 {drive.pwl()}"], "benches/model_ldu1.cir", vectors, 10e-9,
+                     drive.time)
+    t, v = wave["time"], wave["v(VRECT)"]
+    enable = relative(wave["v(EN)"], v)
+    ready = ready_time(t, v, wave["v(xldu1.nrdy)"], wave["v(xldu1.vref)"], 0.8, drive.marks["ready"])
+    t_on = crossing(t, enable, 0.0, "rise", drive.marks["ready"], drive.marks["top"])
+    t_off = crossing(t, enable, 0.0, "fall", drive.marks["fall"], drive.marks["end"])
+    return {"ldu1_v_on": value_at(t, v, t_on), "ldu1_v_off": value_at(t, v, t_off), "ldu1_v_ready": 0.8,
+            "ldu1_ready_time": ready}
+
+
+def ready_time(times, vrect, nrdy, vref, v_ready, stop, tolerance=0.01):
+    """From VRECT passing v_ready to the later of NRDY falling for good and VREF settling within tolerance."""
+    t_pass = crossing(times, vrect, v_ready, "rise", times[0], stop)
+    t_flag = crossing(times, relative(nrdy, vrect), 0.0, "fall", times[0], stop, last=True)
+    t_settled = settle_time(times, vref, tolerance, times[0], stop)
+    return max(t_flag, t_settled) - t_pass
+
+
+# first half, pump off
+def characterise_idle(bench, v_on):
+    top = round(v_on - 0.03, 2)
+    levels = [round(top * k / (IDLE_POINTS - 1), 3) for k in range(IDLE_POINTS)]
+    drive = Waveform(0.0)
+    windows = []
+    for level in levels:
+        drive.step(level, 0.1e-6).hold(IDLE_HOLD)
+        windows.append((drive.time - IDLE_HOLD / 2, drive.time))
+    drive.hold(0.1e-6)
+    wave = bench.run("idle", "first half with the pump off, VRECT in steps",
+                     [f"vforce rect_force 0 {drive.pwl()}"], "benches/model_idle.cir",
+                     ["v(VRECT)", "v(xload.EN)", "i(vmeter)"], 20e-9, drive.time)
+    t, i = wave["time"], wave["i(vmeter)"]
+    # EN counts only once VRECT could drive the VCO
+    enable = [e - 0.5 * v - 0.2 for e, v in zip(wave["v(xload.EN)"], wave["v(VRECT)"])]
+    if max(enable) > 0:
+        raise MeasurementError("EN rose during the idle steps, so LDU1 is not in its idle state")
+    return {"idle_vrect": levels, "idle_current": [mean(t, i, a, b) for a, b in windows]}
+
+
+# first half, pump running
+def characterise_pump(bench, v_on, v_off):
+    low = round(v_off + 0.04, 2)
+    if low >= PUMP_HIGH_RECT[0]:
+        raise MeasurementError(f"LDU1 off-level {v_off:.3f} V leaves no pump row below {PUMP_HIGH_RECT[0]} V")
+    rows = [low, *PUMP_HIGH_RECT]
+
+    # Each row takes the storage down the columns and then back to the top with the clock stopped,
+    # since STOP is only high on a full storage.
+    rect = Waveform(0.0).ramp(1.0, 1e6).hold(3e-6).mark("on").ramp(rows[-1], 1e6)
+    store = Waveform(PUMP_VSTORE[-1])
+    stop = Waveform(0.0)
+    windows = {}
+    for row in reversed(rows):
+        rect.ramp(row, 1e6).hold(0.1e-6)
+        store.until(rect.time)
+        for column in reversed(PUMP_VSTORE):
+            store.step(column).hold(PUMP_SETTLE)
+            start = store.time
+            store.hold(PUMP_HOLD - PUMP_SETTLE)
+            windows[(row, column)] = (start, store.time)
+        stop.until(store.time).step(3.3)
+        store.until(stop.time).step(PUMP_VSTORE[-1])
+        stop.hold(0.6e-6)
+        windows[(row, "stopped")] = (stop.time - 0.3e-6, stop.time)
+        stop.step(0.0)
+        rect.until(stop.time)
+    rect.hold(0.2e-6).mark("off").ramp(0.8, 0.3e6).mark("end").hold(0.1e-6)
+
+    lines = [f"vrect_force rect_force 0 {rect.pwl()}",
+             f"vstore_force store_force 0 {store.pwl()}",
+             f"vstop_force stop_force 0 {stop.pwl()}"]
+    vectors = ["v(VRECT)", "v(EN)", "v(CK)", "i(vrect_meter)", "i(vstore_meter)"]
+    wave = bench.run("pump", "first half with EN high: VCO and pump into a held storage", lines,
+                     "benches/model_pump.cir", vectors, 2e-9, rect.time)
+    t, v = wave["time"], wave["v(VRECT)"]
+    enable = relative(wave["v(EN)"], v)
+
+    t_enable = crossing(t, enable, 0.0, "rise", rect.marks["on"])
+    on_delay = t_enable - crossing(t, v, v_on, "rise", rect.marks["on"])
+    edges = clock_edges(t, wave["v(CK)"], v, rect.marks["on"], rect.marks["off"])
+    later = [edge for edge in edges if edge >= t_enable]
+    if not later:
+        raise MeasurementError("no clock edge at the pump after EN rose")
+    off_delay = delay(t, v, v_off, "fall", enable, 0.0, "fall", rect.marks["off"], rect.marks["end"])
+
+    pump_input, pump_output, stopped = [], [], []
+    for row in rows:
+        pump_input.append([whole_period_mean(t, wave["i(vrect_meter)"], edges, *windows[(row, c)])
+                           for c in PUMP_VSTORE])
+        pump_output.append([whole_period_mean(t, wave["i(vstore_meter)"], edges, *windows[(row, c)])
+                            for c in PUMP_VSTORE])
+        stopped.append(mean(t, wave["i(vrect_meter)"], *windows[(row, "stopped")]))
+    return {"pump_vrect": rows, "pump_vstore": PUMP_VSTORE, "pump_input": pump_input,
+            "pump_output": pump_output, "stopped_current": stopped, "ldu1_on_delay": on_delay,
+            "ldu1_off_delay": off_delay, "vco_start_time": later[0] - t_enable}
+
+
+# LDU2 and the switch
+def characterise_ldu2(bench):
+    drive = Waveform(0.0).ramp(2.6, 0.1e6).hold(34e-6).ramp(3.0, 0.1e6).hold(10e-6)
+    drive.mark("open_from").hold(10e-6).mark("open_to")
+    drive.ramp(3.6, 10e3).mark("rise_end").hold(5e-6).mark("fall")
+    drive.ramp(2.9, 20e3).mark("restart_end").ramp(3.0, 0.1e6).hold(10e-6)
+    drive.mark("closed_from").hold(10e-6).mark("closed_to")
+    drive.ramp(1.5, 20e3).mark("fall_end").ramp(2.7, 0.3e6).hold(20e-6)
+    drive.mark("climb").ramp(3.6, 0.1e6, 20e-9).hold(1e-6).mark("burst")
+    drive.ramp(1.5, 1e6, 10e-9).hold(2e-6).mark("end")
+    vectors = ["v(VSTORE)", "v(SWN)", "v(STOP)", "v(VOUT)", "i(vmeter)", "i(vload)"]
+    wave = bench.run("ldu2", "LDU2 and the output switch: slow levels, currents and delays",
+                     [f"vforce store_force 0 {drive.pwl()}"], "benches/model_ldu2.cir", vectors, 20e-9,
+                     drive.time)
+    t, v = wave["time"], wave["v(VSTORE)"]
+    closed = [a - b - 0.5 * a for a, b in zip(v, wave["v(SWN)"])]
+    stopped = relative(wave["v(STOP)"], v)
+    m = drive.marks
+
+    # slow levels
+    t_close = crossing(t, closed, 0.0, "rise", m["open_to"], m["rise_end"])
+    t_stop = crossing(t, stopped, 0.0, "rise", m["open_to"], m["rise_end"])
+    t_restart = crossing(t, stopped, 0.0, "fall", m["fall"], m["restart_end"])
+    t_open = crossing(t, closed, 0.0, "fall", m["closed_to"], m["fall_end"])
+    levels = {"ldu2_v_close": value_at(t, v, t_close), "ldu2_v_stop": value_at(t, v, t_stop),
+              "ldu2_v_restart": value_at(t, v, t_restart), "ldu2_v_open": value_at(t, v, t_open)}
+
+    # currents at 3.0 V
+    for name, state, want in (("open", "open_from", False), ("closed", "closed_from", True)):
+        a, b = m[state], m[state.replace("from", "to")]
+        flags = [c > 0 for time, c in zip(t, closed) if a <= time <= b]
+        if not flags or any(flag != want for flag in flags):
+            raise MeasurementError(f"the switch is not {name} throughout the hold at 3.0 V")
+        if any(s > 0 for time, s in zip(t, stopped) if a <= time <= b):
+            raise MeasurementError(f"STOP is high in the hold at 3.0 V with the switch {name}")
+    a, b = m["closed_from"], m["closed_to"]
+    drop = mean(t, v, a, b) - mean(t, wave["v(VOUT)"], a, b)
+    load = mean(t, wave["i(vload)"], a, b)
+
+    # delays on the climb and the burst
+    c, e = m["climb"], m["end"]
+    close_delay = delay(t, v, levels["ldu2_v_close"], "rise", closed, 0.0, "rise", c, m["burst"])
+    stop_delay = delay(t, v, levels["ldu2_v_stop"], "rise", stopped, 0.0, "rise", c, m["burst"])
+    open_delay = delay(t, v, levels["ldu2_v_open"], "fall", closed, 0.0, "fall", m["burst"], e)
+    return {**levels, "ldu2_close_delay": close_delay, "ldu2_open_delay": open_delay,
+            "ldu2_stop_delay": stop_delay,
+            "ldu2_current_open": mean(t, wave["i(vmeter)"], m["open_from"], m["open_to"]),
+            "ldu2_current_closed": mean(t, wave["i(vmeter)"], a, b), "switch_resistance": drop / load}
+
+
+# model in Icarus
+def run_model(folder, report=print):
+    executable = Path(folder) / "model.vvp"
+    executable.unlink(missing_ok=True)
+    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(executable),
+                       "model/tb_gotjoule.sv", "model/gotjoule.sv"]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SimulationError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
+
+    outputs = {}
+    for scenario in ("checks", "started"):
+        result = subprocess.run(["vvp", "-n", str(executable), f"+scenario={scenario}"],
+                                capture_output=True, text=True)
+        (Path(folder) / f"model_{scenario}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"model scenario {scenario} exited with {result.returncode}: "
+                                  f"{(result.stdout + result.stderr).strip()[-500:]}")
+        outputs[scenario] = result.stdout
+    if "tb_gotjoule: all checks passed" not in outputs["checks"]:
+        raise SimulationError("the model's checks did not report a pass")
+    return figures(outputs["started"])
+
+
+def figures(text):
+    """t_close_us and v_close from the started scenario's output."""
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in ("t_close_us", "v_close"):
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise MeasurementError(f"model printed {line!r}") from None
+    missing = [name for name in ("t_close_us", "v_close") if name not in found]
+    if missing:
+        raise MeasurementError(f"the started scenario printed no {', '.join(missing)}")
+    return found
+
+
+def characterise(bench):
+    tables = {}
+    tables.update(characterise_reservoir(bench))
+    tables.update(characterise_ldu1(bench))
+    tables.update(characterise_ldu2(bench))
+    tables.update(characterise_idle(bench, tables["ldu1_v_on"]))
+    tables.update(characterise_pump(bench, tables["ldu1_v_on"], tables["ldu1_v_off"]))
+    tables.update(characterise_core(bench))
+    return tables
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description=__doc__)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", ""))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    args = parser.parse_args(argv)
+    for name in ("header", "netlist", "workdir", "corner"):
+        if not getattr(args, name):
+            print(f"characterise: no {name} given (run through signoff, or pass --{name})", file=sys.stderr)
+            return 2
+
+    folder = Path(args.workdir).resolve()
+    bench = Bench(folder, Path(args.header).resolve(), Path(args.netlist).resolve())
+    try:
+        tables = characterise(bench)
+        print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")
+        path = params.write(folder, tables, COMMAND, args.corner)
+        print(f"wrote {path}")
+        found = run_model(folder)
+    except (SimulationError, MeasurementError, params.ParamsError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")
+        return 1
+
+    for name in ("ldu1_v_on", "ldu1_v_off", "ldu2_v_close", "ldu2_v_open", "ldu2_v_stop", "ldu2_v_restart"):
+        print(f"{name} = {tables[name]:.4f}")
+    for name in ("ldu1_ready_time", "ldu1_on_delay", "ldu1_off_delay", "vco_start_time", "ldu2_close_delay",
+                 "ldu2_open_delay", "ldu2_stop_delay"):
+        print(f"{name}_us = {tables[name] * 1e6:.4f}")
+    print(f"t_close_us = {found['t_close_us']:.4f}")
+    print(f"v_close = {found['v_close']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
