@@ -279,7 +279,7 @@ def characterise_pump(bench, v_on, v_off):
         windows[(row, "stopped")] = (stop.time - 0.3e-6, stop.time)
         stop.step(0.0)
         rect.until(stop.time)
-    rect.hold(0.2e-6).mark("off").ramp(0.8, 0.3e6).mark("end").hold(0.1e-6)
+    rect.hold(0.2e-6).mark("off").ramp(0.6, 0.3e6).hold(0.5e-6).mark("end")
 
     lines = [f"vrect_force rect_force 0 {rect.pwl()}",
              f"vstore_force store_force 0 {store.pwl()}",
