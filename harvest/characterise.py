@@ -24,6 +24,7 @@ set ngbehavior=hsa
 CORE_POWERS = [-22.0, -18.0, -14.0, -10.0, -7.0, -5.0]
 CORE_VRECT = [round(0.1 * k, 1) for k in range(19)]
 CORE_RAMP = 2.5e-6
+CORE_CLAMP_FROM = 1.55
 CORE_PERIODS = 24
 
 PUMP_HIGH_RECT = [1.1, 1.3, 1.5, 1.75]
@@ -165,22 +166,39 @@ def whole_period_mean(times, values, edges, start, stop):
 
 
 # core
+def core_drive():
+    """VRECT up and down below the clamp, then up and down through the clamp.
+
+    The clamp's loop takes microseconds to recover once it has been driven hard, and its current
+    then spoils the falling sweep below it, so the two regions get separate excursions.
+    """
+    low, split, high = -0.05, CORE_CLAMP_FROM, 1.9
+    rate = (high - low) / CORE_RAMP
+    drive = Waveform(low).hold(0.2e-6).mark("up").ramp(split, rate).mark("top").hold(20e-9)
+    drive.mark("down").ramp(low, rate).mark("end").ramp(split - 0.05, 4 * rate).hold(20e-9)
+    drive.mark("clamp_up").ramp(high, rate).mark("clamp_top").hold(20e-9)
+    drive.mark("clamp_down").ramp(split - 0.05, rate).mark("clamp_end")
+    return drive
+
+
 def characterise_core(bench):
+    drive = core_drive()
+    m = drive.marks
     table = []
     for power in CORE_POWERS:
-        start, top = 0.2e-6, 0.2e-6 + CORE_RAMP
-        fall, end = top + 20e-9, top + 20e-9 + CORE_RAMP
         name = f"core_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
-        lines = [f".param p_dbm={power} v_low=-0.05 v_high=1.9",
-                 f".param t_rise={start:.9g} t_top={top:.9g} t_fall={fall:.9g} t_end={end:.9g}"]
         step = rf.PERIOD / rf.STEPS_PER_PERIOD
-        wave = bench.run(name, f"core at {power} dBm, VRECT up and down", lines, "benches/model_core.cir",
-                         ["v(VRECT)", "i(vmeter)"], step, end, klu=True)
+        wave = bench.run(name, f"core at {power} dBm, VRECT up and down",
+                         [f".param p_dbm={power}", f"vforce force 0 {drive.pwl()}"], "benches/model_core.cir",
+                         ["v(VRECT)", "i(vmeter)"], step, drive.time, klu=True)
         t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
         row = []
         for level in CORE_VRECT:
-            up = period_mean(t, i, crossing(t, v, level, "rise", start, top), rf.PERIOD, CORE_PERIODS)
-            down = period_mean(t, i, crossing(t, v, level, "fall", fall, end), rf.PERIOD, CORE_PERIODS)
+            prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
+            t_up = crossing(t, v, level, "rise", m[prefix + "up"], m[prefix + "top"])
+            t_down = crossing(t, v, level, "fall", m[prefix + "down"], m[prefix + "end"])
+            up = period_mean(t, i, t_up, rf.PERIOD, CORE_PERIODS)
+            down = period_mean(t, i, t_down, rf.PERIOD, CORE_PERIODS)
             row.append(0.5 * (up + down))
         table.append(row)
     return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
