@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import params, rf
-from .measure import (MeasurementError, crossing, crossings, delay, mean, period_mean, read_vectors, settle_time,
+from .measure import (MeasurementError, crossing, crossings, delay, mean, read_vectors, settle_time, updown_mean,
                       value_at)
 
 COMMAND = "python3 -m harvest.characterise"
@@ -195,11 +195,9 @@ def characterise_core(bench):
         row = []
         for level in CORE_VRECT:
             prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
-            t_up = crossing(t, v, level, "rise", m[prefix + "up"], m[prefix + "top"])
-            t_down = crossing(t, v, level, "fall", m[prefix + "down"], m[prefix + "end"])
-            up = period_mean(t, i, t_up, rf.PERIOD, CORE_PERIODS)
-            down = period_mean(t, i, t_down, rf.PERIOD, CORE_PERIODS)
-            row.append(0.5 * (up + down))
+            rising = (m[prefix + "up"], m[prefix + "top"])
+            falling = (m[prefix + "down"], m[prefix + "end"])
+            row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
         table.append(row)
     return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
 
@@ -380,10 +378,13 @@ def characterise_ldu2(bench):
 
 # model in Icarus
 def run_model(folder, report=print):
+    sources = ["model/tb_gotjoule.sv", "model/gotjoule.sv"]
+    missing = [source for source in sources if not Path(source).is_file()]
+    if missing:
+        raise SimulationError(f"no model source {', '.join(missing)}")
     executable = Path(folder) / "model.vvp"
     executable.unlink(missing_ok=True)
-    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(executable),
-                       "model/tb_gotjoule.sv", "model/gotjoule.sv"]
+    compile_command = ["iverilog", "-g2012", "-I", str(folder), "-o", str(executable), *sources]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SimulationError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")

@@ -147,29 +147,15 @@ def delay(times, cause, cause_level, cause_edge, effect, effect_level, effect_ed
     return t_effect - t_cause
 
 
-def branch_on_grid(levels, values, grid):
-    """Values of a monotonic sweep, interpolated at the grid levels, which must lie within the sweep."""
-    if len(levels) != len(values) or len(levels) < 2:
-        raise MeasurementError("a sweep needs two or more points, with a value for each level")
-    pairs = sorted(zip(levels, values))
-    xs = [x for x, _ in pairs]
-    ys = [y for _, y in pairs]
-    if any(b <= a for a, b in zip(xs, xs[1:])):
-        raise MeasurementError("a sweep's levels must not repeat")
-    out = []
-    for x in grid:
-        if not xs[0] <= x <= xs[-1]:
-            raise MeasurementError(f"grid level {x:.6g} lies outside the sweep, {xs[0]:.6g} to {xs[-1]:.6g}")
-        out.append(value_at(xs, ys, x))
-    return out
+def updown_mean(times, values, sweep, level, rising, falling, period, periods):
+    """Mean of a waveform where a sweep passes level on its way up and on its way down, averaged.
 
-
-def updown_average(up_levels, up_values, down_levels, down_values, grid):
-    """Mean of a rising and a falling sweep at each grid level.
-
-    A term that follows the slope (C dV/dt into the device's own capacitance) has opposite signs on
-    the two sweeps and drops out.
+    Each side is a mean over whole periods centred on the crossing, which is looked for within the
+    rising or falling (start, stop) window. A term that follows the slope (C dV/dt into the device's
+    own capacitance) has opposite signs on the two sides and drops out.
     """
-    up = branch_on_grid(up_levels, up_values, grid)
-    down = branch_on_grid(down_levels, down_values, grid)
-    return [0.5 * (a + b) for a, b in zip(up, down)]
+    t_up = crossing(times, sweep, level, "rise", *rising)
+    t_down = crossing(times, sweep, level, "fall", *falling)
+    up = period_mean(times, values, t_up, period, periods)
+    down = period_mean(times, values, t_down, period, periods)
+    return 0.5 * (up + down)

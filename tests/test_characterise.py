@@ -4,9 +4,10 @@ import subprocess
 import pytest
 
 from harvest import params, rf
-from harvest.characterise import Waveform, figures, ready_time, whole_period_mean
+from harvest.characterise import (CORE_CLAMP_FROM, CORE_PERIODS, CORE_VRECT, Waveform, core_drive, figures,
+                                  ready_time, whole_period_mean)
 from harvest.measure import (MeasurementError, crossing, crossings, delay, mean, period_mean, read_vectors,
-                             settle_time, updown_average, value_at)
+                             settle_time, updown_mean, value_at)
 
 CASES = "tests/cases"
 
@@ -56,26 +57,56 @@ def test_period_mean_of_a_sine_on_a_dc_part():
     assert abs(mean(times, values, 10 * period, 11.5 * period) - 3e-6) > 1e-6
 
 
-def test_updown_average_removes_c_dv_dt():
-    capacitance, rate = 2e-12, 1e6
-    grid = [0.2, 0.5, 0.8]
+def triangle(rate, top):
+    turn = top / rate
+    return lambda t: rate * t if t < turn else top - rate * (t - turn)
+
+
+def test_updown_mean_removes_c_dv_dt():
+    period, capacitance, rate = rf.PERIOD, 2e-12, 1e6
+    sweep = triangle(rate, 1.0)
 
     def device(v):
         return 5e-6 - 4e-6 * v
 
-    up_levels = [0.01 * k for k in range(101)]
-    up_values = [device(v) - capacitance * rate for v in up_levels]
-    down_levels = list(reversed(up_levels))
-    down_values = [device(v) + capacitance * rate for v in down_levels]
-    averaged = updown_average(up_levels, up_values, down_levels, down_values, grid)
-    assert averaged == pytest.approx([device(v) for v in grid], abs=1e-12)
-    # either branch alone is off by the whole C dV/dt
-    assert up_values[20] == pytest.approx(device(0.2) - 2e-6)
+    def current(t):
+        slope = rate if t < 1e-6 else -rate
+        return device(sweep(t)) - capacitance * slope + 10e-6 * math.sin(2 * math.pi * t / period)
+
+    times, values = sampled(current, 2e-6, 2 * 868 * 41 + 1)
+    levels = [sweep(t) for t in times]
+    rising, falling = (0.0, 1e-6), (1e-6, 2e-6)
+    for level in (0.2, 0.5, 0.8):
+        found = updown_mean(times, values, levels, level, rising, falling, period, 24)
+        assert found == pytest.approx(device(level), abs=2e-9)
+        # the rising side alone is off by the whole C dV/dt
+        t_up = crossing(times, levels, level, "rise", *rising)
+        assert period_mean(times, values, t_up, period, 24) == pytest.approx(device(level) - 2e-6, abs=2e-9)
 
 
-def test_updown_average_needs_the_grid_inside_both_sweeps():
+def test_updown_mean_needs_both_sides():
+    times, values = sampled(triangle(1e6, 1.0), 2e-6)
     with pytest.raises(MeasurementError):
-        updown_average([0.0, 1.0], [1.0, 2.0], [0.5, 1.0], [1.0, 2.0], [0.2])
+        updown_mean(times, values, values, 0.5, (0.0, 1e-6), (0.0, 1e-6), rf.PERIOD, 4)
+    with pytest.raises(MeasurementError):
+        updown_mean(times, values, values, 1.2, (0.0, 1e-6), (1e-6, 2e-6), rf.PERIOD, 4)
+
+
+def test_core_drive_passes_each_level_at_equal_slopes():
+    drive = core_drive()
+    m = drive.marks
+    times = [t for t, _ in drive.points]
+    levels = [v for _, v in drive.points]
+    for level in CORE_VRECT:
+        prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
+        t_up = crossing(times, levels, level, "rise", m[prefix + "up"], m[prefix + "top"])
+        t_down = crossing(times, levels, level, "fall", m[prefix + "down"], m[prefix + "end"])
+        # a whole averaging window either side, on straight ramps
+        half = 0.5 * CORE_PERIODS * rf.PERIOD
+        slope_up = (value_at(times, levels, t_up + half) - value_at(times, levels, t_up - half)) / (2 * half)
+        slope_down = (value_at(times, levels, t_down + half) - value_at(times, levels, t_down - half)) / (2 * half)
+        assert slope_up > 0
+        assert slope_down == pytest.approx(-slope_up, rel=1e-6)
 
 
 def test_whole_period_mean_uses_clock_edges():
