@@ -224,7 +224,7 @@ def characterise_reservoir(bench):
 
 # LDU1 alone
 def characterise_ldu1(bench):
-    drive = Waveform(0.0).mark("rise").ramp(1.0, 1e6).hold(5e-6).mark("ready")
+    drive = Waveform(0.0).ramp(1.0, 1e6).hold(5e-6).mark("ready")
     drive.ramp(1.25, 10e3).mark("top").hold(1e-6).mark("fall").ramp(0.82, 10e3).mark("end")
     vectors = ["v(VRECT)", "v(EN)", "v(xldu1.nrdy)", "v(xldu1.vref)"]
     wave = bench.run("ldu1", "LDU1: reference start on a 1 V/us rise, then slow levels",
@@ -307,12 +307,20 @@ def characterise_pump(bench, v_on, v_off):
     enable = relative(wave["v(EN)"], v)
 
     t_enable = crossing(t, enable, 0.0, "rise", rect.marks["on"])
-    on_delay = t_enable - crossing(t, v, v_on, "rise", rect.marks["on"])
+    on_delay = delay(t, v, v_on, "rise", enable, 0.0, "rise", rect.marks["on"], rect.marks["off"])
     edges = clock_edges(t, wave["v(CK)"], v, rect.marks["on"], rect.marks["off"])
     later = [edge for edge in edges if edge >= t_enable]
     if not later:
         raise MeasurementError("no clock edge at the pump after EN rose")
     off_delay = delay(t, v, v_off, "fall", enable, 0.0, "fall", rect.marks["off"], rect.marks["end"])
+
+    # every point with EN high throughout, and the clock at rest while STOP is high
+    if any(e <= 0 for time, e in zip(t, enable) if t_enable < time < rect.marks["off"]):
+        raise MeasurementError("EN fell while the pump was being measured")
+    for row in rows:
+        a, b = windows[(row, "stopped")]
+        if any(a <= edge <= b for edge in edges):
+            raise MeasurementError(f"the clock ran with STOP high at VRECT {row} V")
 
     pump_input, pump_output, stopped = [], [], []
     for row in rows:
