@@ -5,7 +5,7 @@ from pathlib import Path
 
 FILE_NAME = "gotjoule_params.svh"
 
-# axes of each table, by the names of the tables that give their lengths
+# axes of each table, by the sizes that give their lengths
 AXES = {
     "core_power_dbm": ("CORE_POWERS",),
     "core_vrect": ("CORE_POINTS",),
