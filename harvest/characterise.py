@@ -5,6 +5,7 @@ import os
 import resource
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 from . import params, rf
@@ -147,6 +148,15 @@ class Bench:
         return columns
 
 
+@contextmanager
+def reading(what):
+    """Names the quantity in a measurement's error."""
+    try:
+        yield
+    except MeasurementError as error:
+        raise MeasurementError(f"{what}: {error}") from None
+
+
 def relative(a, b, scale=0.5):
     """a less scale times b, sample by sample: a logic level judged against half its own supply."""
     return [x - scale * y for x, y in zip(a, b)]
@@ -197,7 +207,8 @@ def characterise_core(bench):
             prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
             rising = (m[prefix + "up"], m[prefix + "top"])
             falling = (m[prefix + "down"], m[prefix + "end"])
-            row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
+            with reading(f"core current at {power} dBm and VRECT {level} V"):
+                row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
         table.append(row)
     return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
 
@@ -232,9 +243,12 @@ def characterise_ldu1(bench):
                      drive.time)
     t, v = wave["time"], wave["v(VRECT)"]
     enable = relative(wave["v(EN)"], v)
-    ready = ready_time(t, v, wave["v(xldu1.nrdy)"], wave["v(xldu1.vref)"], 0.8, drive.marks["ready"])
-    t_on = crossing(t, enable, 0.0, "rise", drive.marks["ready"], drive.marks["top"])
-    t_off = crossing(t, enable, 0.0, "fall", drive.marks["fall"], drive.marks["end"])
+    with reading("LDU1 ready time on a 1 V/us rise"):
+        ready = ready_time(t, v, wave["v(xldu1.nrdy)"], wave["v(xldu1.vref)"], 0.8, drive.marks["ready"])
+    with reading("LDU1 slow on-level, 1.0 to 1.25 V"):
+        t_on = crossing(t, enable, 0.0, "rise", drive.marks["ready"], drive.marks["top"])
+    with reading("LDU1 slow off-level, 1.25 to 0.82 V"):
+        t_off = crossing(t, enable, 0.0, "fall", drive.marks["fall"], drive.marks["end"])
     return {"ldu1_v_on": value_at(t, v, t_on), "ldu1_v_off": value_at(t, v, t_off), "ldu1_v_ready": 0.8,
             "ldu1_ready_time": ready}
 
@@ -306,13 +320,15 @@ def characterise_pump(bench, v_on, v_off):
     t, v = wave["time"], wave["v(VRECT)"]
     enable = relative(wave["v(EN)"], v)
 
-    t_enable = crossing(t, enable, 0.0, "rise", rect.marks["on"])
-    on_delay = delay(t, v, v_on, "rise", enable, 0.0, "rise", rect.marks["on"], rect.marks["off"])
+    with reading("LDU1 on delay at 1 V/us, VCO and pump as its load"):
+        t_enable = crossing(t, enable, 0.0, "rise", rect.marks["on"])
+        on_delay = delay(t, v, v_on, "rise", enable, 0.0, "rise", rect.marks["on"], rect.marks["off"])
     edges = clock_edges(t, wave["v(CK)"], v, rect.marks["on"], rect.marks["off"])
     later = [edge for edge in edges if edge >= t_enable]
     if not later:
-        raise MeasurementError("no clock edge at the pump after EN rose")
-    off_delay = delay(t, v, v_off, "fall", enable, 0.0, "fall", rect.marks["off"], rect.marks["end"])
+        raise MeasurementError("VCO start: no clock edge at the pump after EN rose")
+    with reading(f"LDU1 off delay, VRECT falling at 0.3 V/us from {rows[0]} to 0.6 V with the pump running"):
+        off_delay = delay(t, v, v_off, "fall", enable, 0.0, "fall", rect.marks["off"], rect.marks["end"])
 
     # every point with EN high throughout, and the clock at rest while STOP is high
     if any(e <= 0 for time, e in zip(t, enable) if t_enable < time < rect.marks["off"]):
@@ -323,12 +339,13 @@ def characterise_pump(bench, v_on, v_off):
             raise MeasurementError(f"the clock ran with STOP high at VRECT {row} V")
 
     pump_input, pump_output, stopped = [], [], []
-    for row in rows:
-        pump_input.append([whole_period_mean(t, wave["i(vrect_meter)"], edges, *windows[(row, c)])
-                           for c in PUMP_VSTORE])
-        pump_output.append([whole_period_mean(t, wave["i(vstore_meter)"], edges, *windows[(row, c)])
-                            for c in PUMP_VSTORE])
-        stopped.append(mean(t, wave["i(vrect_meter)"], *windows[(row, "stopped")]))
+    with reading("pump currents"):
+        for row in rows:
+            pump_input.append([whole_period_mean(t, wave["i(vrect_meter)"], edges, *windows[(row, c)])
+                               for c in PUMP_VSTORE])
+            pump_output.append([whole_period_mean(t, wave["i(vstore_meter)"], edges, *windows[(row, c)])
+                                for c in PUMP_VSTORE])
+            stopped.append(mean(t, wave["i(vrect_meter)"], *windows[(row, "stopped")]))
     return {"pump_vrect": rows, "pump_vstore": PUMP_VSTORE, "pump_input": pump_input,
             "pump_output": pump_output, "stopped_current": stopped, "ldu1_on_delay": on_delay,
             "ldu1_off_delay": off_delay, "vco_start_time": later[0] - t_enable}
@@ -354,10 +371,14 @@ def characterise_ldu2(bench):
     m = drive.marks
 
     # slow levels
-    t_close = crossing(t, closed, 0.0, "rise", m["open_to"], m["rise_end"])
-    t_stop = crossing(t, stopped, 0.0, "rise", m["open_to"], m["rise_end"])
-    t_restart = crossing(t, stopped, 0.0, "fall", m["fall"], m["restart_end"])
-    t_open = crossing(t, closed, 0.0, "fall", m["closed_to"], m["fall_end"])
+    with reading("LDU2 slow closing level, 3.0 to 3.6 V"):
+        t_close = crossing(t, closed, 0.0, "rise", m["open_to"], m["rise_end"])
+    with reading("LDU2 slow stop level, 3.0 to 3.6 V"):
+        t_stop = crossing(t, stopped, 0.0, "rise", m["open_to"], m["rise_end"])
+    with reading("LDU2 slow restart level, 3.6 to 2.9 V"):
+        t_restart = crossing(t, stopped, 0.0, "fall", m["fall"], m["restart_end"])
+    with reading("LDU2 slow opening level, 3.0 to 1.5 V"):
+        t_open = crossing(t, closed, 0.0, "fall", m["closed_to"], m["fall_end"])
     levels = {"ldu2_v_close": value_at(t, v, t_close), "ldu2_v_stop": value_at(t, v, t_stop),
               "ldu2_v_restart": value_at(t, v, t_restart), "ldu2_v_open": value_at(t, v, t_open)}
 
@@ -375,9 +396,12 @@ def characterise_ldu2(bench):
 
     # delays on the climb and the burst
     c, e = m["climb"], m["end"]
-    close_delay = delay(t, v, levels["ldu2_v_close"], "rise", closed, 0.0, "rise", c, m["burst"])
-    stop_delay = delay(t, v, levels["ldu2_v_stop"], "rise", stopped, 0.0, "rise", c, m["burst"])
-    open_delay = delay(t, v, levels["ldu2_v_open"], "fall", closed, 0.0, "fall", m["burst"], e)
+    with reading("LDU2 closing delay at +0.1 V/us"):
+        close_delay = delay(t, v, levels["ldu2_v_close"], "rise", closed, 0.0, "rise", c, m["burst"])
+    with reading("LDU2 stop delay at +0.1 V/us"):
+        stop_delay = delay(t, v, levels["ldu2_v_stop"], "rise", stopped, 0.0, "rise", c, m["burst"])
+    with reading("LDU2 opening delay at -1 V/us"):
+        open_delay = delay(t, v, levels["ldu2_v_open"], "fall", closed, 0.0, "fall", m["burst"], e)
     return {**levels, "ldu2_close_delay": close_delay, "ldu2_open_delay": open_delay,
             "ldu2_stop_delay": stop_delay,
             "ldu2_current_open": mean(t, wave["i(vmeter)"], m["open_from"], m["open_to"]),
