@@ -138,9 +138,9 @@ def settle_time(times, values, tolerance, start, stop):
 
 
 def delay(times, cause, cause_level, cause_edge, effect, effect_level, effect_edge, start=None, stop=None):
-    """Time from the cause's first crossing after start to the effect's first crossing after that.
+    """Time from the cause's first crossing in start..stop to the effect's first crossing in the same window.
 
-    The effect may lead the cause. It is then searched from start as well, and the delay is negative.
+    Both are searched from start, so an effect that leads its cause gives a negative delay.
     """
     t_cause = crossing(times, cause, cause_level, cause_edge, start, stop)
     t_effect = crossing(times, effect, effect_level, effect_edge, start, stop)
