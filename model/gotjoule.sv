@@ -2,16 +2,18 @@
 
 // Real-number model of the gotjoule harvester for the MCU's chip simulations. The available power sets
 // the core's current into the reservoir, LDU1 turns the pump on and off from the reservoir's level, and
-// LDU2 closes and opens the output switch and stops the clock from the storage's level. We integrate
-// VRECT, VSTORE and VOUT with a linearly implicit Euler step that moves no node by much more than
-// STEP_VOLTAGE, and carry each latency as an exact delay after the crossing that starts it.
+// LDU2 closes and opens the output switch and stops the clock from the storage's level. VRECT's
+// current is linear in VRECT between table points, so we step VRECT exactly from one table point or
+// level to the next. VSTORE and VOUT take linearly implicit steps of at most STEP_VOLTAGE, and each
+// latency is an exact delay after the crossing that starts it.
 module gotjoule #(
   parameter real STORE_CAPACITANCE = 100e-9,
   parameter real STORE_START = 0.0,
   parameter real LOAD_RESISTANCE = 300e3,
-  parameter real LOAD_CAPACITANCE = 1e-12
+  parameter real LOAD_CAPACITANCE = 1e-12,
+  localparam real FLOOR_DBM = -200.0
 ) (
-  input  real  rf_power_dbm,
+  input  real  rf_power_dbm = FLOOR_DBM,
   output real  vrect = 0.0,
   output real  vstore = STORE_START,
   output real  vout = 0.0,
@@ -21,12 +23,13 @@ module gotjoule #(
 
   `include "gotjoule_params.svh"
 
-  // Model constants
-  localparam real FLOOR_DBM = -200.0;
+  // Model constants, with FLOOR_DBM in the header so that an unconnected power input means no field
   localparam real STEP_VOLTAGE = 1e-3;
   localparam real STEP_MIN = 0.5e-9;
   localparam real STEP_MAX = 10e-6;
   localparam real PROBE_VOLTAGE = 1e-3;
+  localparam real OVERSHOOT = 10e-6;
+  localparam real LINEAR_EXPONENT = 1e-6;
   localparam real TIME_GRAIN = 1e-12;
   localparam real NEVER = 1e30;
 
@@ -44,9 +47,10 @@ module gotjoule #(
   real last = 0.0;
   real power_in_use = FLOOR_DBM;
 
-  // Currents and self-conductances at the step's start
+  // Currents and self-conductances at the step's start, and where VRECT's present segment ends
   real i_core, i_first_half, i_pump, i_ldu2, i_switch, i_load;
   real g_rect, g_store, g_switch, g_load;
+  real rect_target;
 
   // Latest crossing of each level, in its own direction
   real ready_crossed = NEVER;
@@ -61,12 +65,6 @@ module gotjoule #(
   // beyond them, and the position within it is clamped, so a table holds its edge values outside.
   // A search starts from the segment it found last, since the nodes move little between steps.
   int core_i = 0, core_j = 0, idle_j = 0, pump_i = 0, pump_j = 0;
-
-  function real unit(input real position);
-    if (position < 0.0) return 0.0;
-    if (position > 1.0) return 1.0;
-    return position;
-  endfunction
 
   function real watts(input real dbm);
     return 1e-3 * 10.0 ** (dbm / 10.0);
@@ -87,12 +85,14 @@ module gotjoule #(
     while (j > 0 && v < core_vrect[j]) j--;
     while (j < CORE_POINTS - 2 && v >= core_vrect[j + 1]) j++;
     core_j = j;
-    along_v = unit((v - core_vrect[j]) / (core_vrect[j + 1] - core_vrect[j]));
+    along_v = (v - core_vrect[j]) / (core_vrect[j + 1] - core_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
     i = core_i;
     while (i > 0 && power_dbm < core_power_dbm[i]) i--;
     while (i < CORE_POWERS - 2 && power_dbm >= core_power_dbm[i + 1]) i++;
     core_i = i;
-    along_p = unit((power_dbm - core_power_dbm[i]) / (core_power_dbm[i + 1] - core_power_dbm[i]));
+    along_p = (power_dbm - core_power_dbm[i]) / (core_power_dbm[i + 1] - core_power_dbm[i]);
+    along_p = along_p < 0.0 ? 0.0 : along_p > 1.0 ? 1.0 : along_p;
     lower = (1.0 - along_v) * core_current[i][j] + along_v * core_current[i][j + 1];
     upper = (1.0 - along_v) * core_current[i + 1][j] + along_v * core_current[i + 1][j + 1];
 
@@ -105,28 +105,32 @@ module gotjoule #(
   // First half with the pump off
   function real idle_at(input real v);
     int j;
-    real along_v;
+    real along_v, current;
     j = idle_j;
     while (j > 0 && v < idle_vrect[j]) j--;
     while (j < IDLE_POINTS - 2 && v >= idle_vrect[j + 1]) j++;
     idle_j = j;
-    along_v = unit((v - idle_vrect[j]) / (idle_vrect[j + 1] - idle_vrect[j]));
-    return taper(v) * ((1.0 - along_v) * idle_current[j] + along_v * idle_current[j + 1]);
+    along_v = (v - idle_vrect[j]) / (idle_vrect[j + 1] - idle_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
+    current = (1.0 - along_v) * idle_current[j] + along_v * idle_current[j + 1];
+    return v < TAPER_VOLTAGE ? current * taper(v) : current;
   endfunction
 
   // First half with the clock stopped
   function real stopped_at(input real v);
     int j;
-    real along_v;
+    real along_v, current;
     j = pump_i;
     while (j > 0 && v < pump_vrect[j]) j--;
     while (j < PUMP_RECT_POINTS - 2 && v >= pump_vrect[j + 1]) j++;
     pump_i = j;
-    along_v = unit((v - pump_vrect[j]) / (pump_vrect[j + 1] - pump_vrect[j]));
-    return taper(v) * ((1.0 - along_v) * stopped_current[j] + along_v * stopped_current[j + 1]);
+    along_v = (v - pump_vrect[j]) / (pump_vrect[j + 1] - pump_vrect[j]);
+    along_v = along_v < 0.0 ? 0.0 : along_v > 1.0 ? 1.0 : along_v;
+    current = (1.0 - along_v) * stopped_current[j] + along_v * stopped_current[j + 1];
+    return v < TAPER_VOLTAGE ? current * taper(v) : current;
   endfunction
 
-  // Pump tables, bilinear in VRECT and VSTORE
+  // Pump tables, bilinear in VRECT and VSTORE: the output current, or else the input current
   function real pump_at(input logic output_side, input real v_r, input real v_s);
     int i, j;
     real along_r, along_s, lower, upper;
@@ -134,28 +138,23 @@ module gotjoule #(
     while (i > 0 && v_r < pump_vrect[i]) i--;
     while (i < PUMP_RECT_POINTS - 2 && v_r >= pump_vrect[i + 1]) i++;
     pump_i = i;
-    along_r = unit((v_r - pump_vrect[i]) / (pump_vrect[i + 1] - pump_vrect[i]));
+    along_r = (v_r - pump_vrect[i]) / (pump_vrect[i + 1] - pump_vrect[i]);
+    along_r = along_r < 0.0 ? 0.0 : along_r > 1.0 ? 1.0 : along_r;
     j = pump_j;
     while (j > 0 && v_s < pump_vstore[j]) j--;
     while (j < PUMP_STORE_POINTS - 2 && v_s >= pump_vstore[j + 1]) j++;
     pump_j = j;
-    along_s = unit((v_s - pump_vstore[j]) / (pump_vstore[j + 1] - pump_vstore[j]));
+    along_s = (v_s - pump_vstore[j]) / (pump_vstore[j + 1] - pump_vstore[j]);
+    along_s = along_s < 0.0 ? 0.0 : along_s > 1.0 ? 1.0 : along_s;
     if (output_side) begin
       lower = (1.0 - along_s) * pump_output[i][j] + along_s * pump_output[i][j + 1];
       upper = (1.0 - along_s) * pump_output[i + 1][j] + along_s * pump_output[i + 1][j + 1];
-    end else begin
-      lower = (1.0 - along_s) * pump_input[i][j] + along_s * pump_input[i][j + 1];
-      upper = (1.0 - along_s) * pump_input[i + 1][j] + along_s * pump_input[i + 1][j + 1];
+      return (1.0 - along_r) * lower + along_r * upper;
     end
-    return (1.0 - along_r) * lower + along_r * upper;
-  endfunction
-
-  function real pump_input_at(input real v_r, input real v_s);
-    return taper(v_r) * pump_at(1'b0, v_r, v_s);
-  endfunction
-
-  function real pump_output_at(input real v_r, input real v_s);
-    return pump_at(1'b1, v_r, v_s);
+    lower = (1.0 - along_s) * pump_input[i][j] + along_s * pump_input[i][j + 1];
+    upper = (1.0 - along_s) * pump_input[i + 1][j] + along_s * pump_input[i + 1][j + 1];
+    return v_r < TAPER_VOLTAGE ? ((1.0 - along_r) * lower + along_r * upper) * taper(v_r)
+                               : (1.0 - along_r) * lower + along_r * upper;
   endfunction
 
   // Current drawn from VRECT by the first half in its present state. Until the first clock edge the
@@ -163,11 +162,11 @@ module gotjoule #(
   function real first_half_at(input real v_r, input real v_s);
     if (!enable) return idle_at(v_r);
     if (!clock_on) return stopped_at(v_r);
-    return pump_input_at(v_r, v_s);
+    return pump_at(1'b0, v_r, v_s);
   endfunction
 
   function real ldu2_at(input real v_s);
-    return taper(v_s) * (switch_closed ? ldu2_current_closed : ldu2_current_open);
+    return (switch_closed ? ldu2_current_closed : ldu2_current_open) * (v_s < TAPER_VOLTAGE ? taper(v_s) : 1.0);
   endfunction
 
   // Currents at the present state
@@ -177,16 +176,20 @@ module gotjoule #(
     // reservoir: C_r dVRECT/dt = i_core - i_first_half
     i_core = core_at(power_in_use, vrect);
     i_first_half = first_half_at(vrect, vstore);
-    v_probe = vrect + PROBE_VOLTAGE;
+    rect_target = next_point(vrect, i_core >= i_first_half);
+    v_probe = vrect + (rect_target - vrect) / 2.0;
+    if (v_probe - vrect > PROBE_VOLTAGE) v_probe = vrect + PROBE_VOLTAGE;
+    if (vrect - v_probe > PROBE_VOLTAGE) v_probe = vrect - PROBE_VOLTAGE;
     g_rect = ((i_core - i_first_half) - (core_at(power_in_use, v_probe) - first_half_at(v_probe, vstore)))
-             / PROBE_VOLTAGE;
+             / (v_probe - vrect);
 
     // storage: C_s dVSTORE/dt = i_pump - i_ldu2 - i_switch
-    i_pump = clock_on ? pump_output_at(vrect, vstore) : 0.0;
+    i_pump = clock_on ? pump_at(1'b1, vrect, vstore) : 0.0;
     i_ldu2 = ldu2_at(vstore);
     v_probe = vstore + PROBE_VOLTAGE;
-    g_store = ((i_pump - i_ldu2) - ((clock_on ? pump_output_at(vrect, v_probe) : 0.0) - ldu2_at(v_probe)))
-              / PROBE_VOLTAGE;
+    g_store = 0.0;
+    if (clock_on) g_store = (i_pump - pump_at(1'b1, vrect, v_probe)) / PROBE_VOLTAGE;
+    if (vstore < TAPER_VOLTAGE) g_store = g_store + (ldu2_at(v_probe) - i_ldu2) / PROBE_VOLTAGE;
 
     // switch: i_switch = (VSTORE - VOUT) / R_switch while closed
     g_switch = switch_closed ? 1.0 / switch_resistance : 0.0;
@@ -196,10 +199,65 @@ module gotjoule #(
     g_load = 1.0 / LOAD_RESISTANCE;
     i_load = g_load * vout;
 
-    // A node whose current rises with its voltage is stepped explicitly.
-    if (g_rect < 0.0) g_rect = 0.0;
+    // A storage whose current rises with its voltage is stepped explicitly.
     if (g_store < 0.0) g_store = 0.0;
   endtask
+
+  // Every VRECT at which a current of the reservoir changes its slope or an LDU1 level lies, in
+  // ascending order. A step of VRECT ends at the next of them, slightly overshot so that the next step
+  // starts beyond it. Points of the tables not in use only shorten a step.
+  localparam int RECT_POINTS = CORE_POINTS + IDLE_POINTS + PUMP_RECT_POINTS + 5;
+  real rect_points [0:RECT_POINTS-1];
+  int rect_k = 0;
+
+  task sort_rect_points();
+    int n;
+    real point;
+    n = 0;
+    for (int i = 0; i < CORE_POINTS; i++) rect_points[n++] = core_vrect[i];
+    for (int i = 0; i < IDLE_POINTS; i++) rect_points[n++] = idle_vrect[i];
+    for (int i = 0; i < PUMP_RECT_POINTS; i++) rect_points[n++] = pump_vrect[i];
+    rect_points[n++] = 0.0;
+    rect_points[n++] = TAPER_VOLTAGE;
+    rect_points[n++] = ldu1_v_ready;
+    rect_points[n++] = ldu1_v_on;
+    rect_points[n++] = ldu1_v_off;
+    for (int i = 1; i < RECT_POINTS; i++) begin
+      point = rect_points[i];
+      n = i;
+      while (n > 0 && rect_points[n - 1] > point) begin
+        rect_points[n] = rect_points[n - 1];
+        n--;
+      end
+      rect_points[n] = point;
+    end
+  endtask
+
+  function real next_point(input real v, input bit rising);
+    int k;
+    k = rect_k;
+    while (k > 0 && v < rect_points[k]) k--;
+    while (k < RECT_POINTS - 1 && v >= rect_points[k + 1]) k++;
+    rect_k = k;
+    if (rising && v < rect_points[k]) return rect_points[k] + OVERSHOOT;
+    if (rising) return k < RECT_POINTS - 1 ? rect_points[k + 1] + OVERSHOOT : NEVER;
+    while (k > 0 && rect_points[k] >= v) k--;
+    return rect_points[k] < v ? rect_points[k] - OVERSHOOT : -NEVER;
+  endfunction
+
+  // Time for a node with a current linear in its voltage (i at v, falling by g a volt) to reach u
+  function real reach_time(input real capacitance, input real v, input real i, input real g, input real u);
+    real scale, ratio;
+    if (u == NEVER || u == -NEVER || i == 0.0) return NEVER;
+    scale = g * (u - v) / i;
+    if (scale < LINEAR_EXPONENT && scale > -LINEAR_EXPONENT) begin
+      if ((u - v) / i <= 0.0) return NEVER;
+      return capacitance * (u - v) / i;
+    end
+    ratio = 1.0 - scale;
+    if (ratio <= 0.0) return NEVER;
+    return -capacitance / g * $ln(ratio);
+  endfunction
 
   // Longest step that moves a node of current i and self-conductance g by at most STEP_VOLTAGE
   function real node_step(input real capacitance, input real i, input real g);
@@ -226,15 +284,19 @@ module gotjoule #(
 
   // Node update
   task advance(input real now);
-    real dt, rect_before, store_before;
+    real dt, decay, rect_before, store_before;
     real a11, a12, a22, det, store_current, out_current;
     dt = now - last;
     if (dt <= 0.0) return;
     rect_before = vrect;
     store_before = vstore;
 
-    // reservoir, linearly implicit
-    vrect = vrect + (i_core - i_first_half) * dt / (reservoir_capacitance + g_rect * dt);
+    // reservoir, exact for a current linear in VRECT: C_r dV/dt = i - g (V - V0)
+    decay = g_rect * dt / reservoir_capacitance;
+    if (decay < LINEAR_EXPONENT && decay > -LINEAR_EXPONENT)
+      vrect = vrect + (i_core - i_first_half) * dt / reservoir_capacitance;
+    else
+      vrect = vrect + (i_core - i_first_half) * (1.0 - $exp(-decay)) / g_rect;
 
     // storage and VOUT together, since the closed switch ties them more tightly than any step
     store_current = i_pump - i_ldu2 - i_switch;
@@ -298,22 +360,21 @@ module gotjoule #(
 
   // Next step length
   function real next_step(input real now);
-    real dt, rect_slope, store_slope;
+    real dt, store_slope;
 
-    // node movement
-    dt = node_step(reservoir_capacitance, i_core - i_first_half, g_rect);
+    // node movement, VRECT to the end of its segment and by STEP_VOLTAGE at most where a load fades
+    dt = reach_time(reservoir_capacitance, vrect, i_core - i_first_half, g_rect, rect_target);
+    if (vrect < TAPER_VOLTAGE)
+      dt = min_step(dt, node_step(reservoir_capacitance, i_core - i_first_half, g_rect > 0.0 ? g_rect : 0.0));
     dt = min_step(dt, node_step(STORE_CAPACITANCE, i_pump - i_ldu2 - i_switch, g_store + g_switch));
     dt = min_step(dt, node_step(LOAD_CAPACITANCE, i_switch - i_load, g_switch + g_load));
     if (dt > STEP_MAX) dt = STEP_MAX;
     if (!(dt >= STEP_MIN)) dt = STEP_MIN;
 
-    // We stop short of any level whose delayed edge could fall inside the step, so that every edge
-    // lands on its due time. The slope is the explicit one, which the implicit step never outruns.
-    rect_slope = (i_core - i_first_half) / reservoir_capacitance;
+    // We stop short of any LDU2 level whose delayed edge could fall inside the step, so that every
+    // edge lands on its due time. The slope is the explicit one, which the implicit step never outruns.
+    // VRECT needs no such limit, since its steps end on the LDU1 levels.
     store_slope = (i_pump - i_ldu2 - i_switch) / STORE_CAPACITANCE;
-    if (!reference_ready) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_ready, ldu1_ready_time));
-    if (!enable) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_on, ldu1_on_delay));
-    if (enable) dt = min_step(dt, approach(vrect, rect_slope, ldu1_v_off, ldu1_off_delay));
     if (!switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_close, ldu2_close_delay));
     if (switch_closed) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_open, ldu2_open_delay));
     if (!stop) dt = min_step(dt, approach(vstore, store_slope, ldu2_v_stop, ldu2_stop_delay));
@@ -366,6 +427,7 @@ module gotjoule #(
   initial begin : integration
     real now;
     check_tables();
+    sort_rect_points();
 
     // LDU2 starts settled for its storage, with the switch open and STOP low whatever the storage holds.
     if (vstore > ldu2_v_close) close_crossed = 0.0;

@@ -10,7 +10,7 @@ module tb_gotjoule;
   localparam real STARTED_LIMIT = 1e6;
   localparam real FIGURES_LIMIT = 20e6;
   localparam real CHECK_LIMIT = 20e6;
-  localparam real WEAK_RUN = 20e6;
+  localparam real BELOW_RUN = 20e6;
   localparam real SAMPLE_PERIOD = 1e3;
 
   // Instances
@@ -55,8 +55,8 @@ module tb_gotjoule;
   trace slow_rect (.value(slow_vrect));
   trace unloaded_store (.value(unloaded_vstore));
 
-  // Tolerances follow from the model's step: a node moves at most STEP_VOLTAGE in a step, and a
-  // latency ends on its due time to within the shortest step.
+  // Tolerances follow from the model's step. VSTORE moves at most STEP_VOLTAGE in a step, VRECT's
+  // steps end on the LDU1 levels, and a latency ends on its due time to within the shortest step.
   real level_tolerance, time_tolerance;
   initial begin
     level_tolerance = started.STEP_VOLTAGE;
@@ -146,7 +146,8 @@ module tb_gotjoule;
     end
     lower = core_on_level(row - 1);
     upper = core_on_level(row);
-    return core_power_dbm[row - 1] + (core_power_dbm[row] - core_power_dbm[row - 1]) * (idle_on_level() - lower) / (upper - lower);
+    return core_power_dbm[row - 1]
+           + (core_power_dbm[row] - core_power_dbm[row - 1]) * (idle_on_level() - lower) / (upper - lower);
   endfunction
 
   // EN rises ldu1_on_delay after VRECT crossed the on-level, or after the reference became ready if
@@ -195,16 +196,19 @@ module tb_gotjoule;
 
   // Figures of one run from the started state, at +power_dbm (dBm, -10 unless given)
   task run_figures();
-    real power, t_on, t_enable, t_clock, t_close, v_close, t_open, v_open;
+    real power, t_on, t_enable, v_enable, t_clock, t_close, v_close, t_open, v_open;
+    string text, rest;
     power = -10.0;
-    if ($value$plusargs("power_dbm=%f", power)) ;
+    if ($value$plusargs("power_dbm=%s", text) && $sscanf(text, "%f%s", power, rest) != 1)
+      fail($sformatf("+power_dbm=%s is not a number", text));
     started_power = power;
     t_on = -1.0; t_enable = -1.0; t_clock = -1.0; t_close = -1.0; t_open = -1.0;
-    v_close = 99.0; v_open = 99.0;
+    v_enable = 99.0; v_close = 99.0; v_open = 99.0;
     fork
       begin
         @(posedge started.enable);
         t_enable = $realtime;
+        v_enable = started_vrect;
         t_on = started_rect.crossed(ldu1_v_on, 1'b1, t_enable);
       end
       begin
@@ -227,6 +231,7 @@ module tb_gotjoule;
     disable fork;
     $display("t_on_us = %.5f", finite(t_on) && t_on >= 0.0 ? t_on / 1e3 : -1.0);
     $display("t_enable_us = %.5f", t_enable >= 0.0 ? t_enable / 1e3 : -1.0);
+    $display("v_enable = %.5f", v_enable);
     $display("t_clock_us = %.5f", t_clock >= 0.0 ? t_clock / 1e3 : -1.0);
     $display("t_close_us = %.5f", t_close >= 0.0 ? t_close / 1e3 : -1.0);
     $display("v_close = %.5f", v_close);
@@ -304,7 +309,8 @@ module tb_gotjoule;
     t_edge = $realtime;
     check_enable_rise("slow", t_edge, slow_rect.at(t_edge - ldu1_on_delay * NS),
                       slow_rect.crossed(ldu1_v_ready, 1'b1, t_edge), level_path);
-    if (!level_path) fail($sformatf("slow: the reference was not ready when VRECT crossed the on-level at %.2f dBm", power));
+    if (!level_path)
+      fail($sformatf("slow: the reference was not ready when VRECT crossed the on-level at %.2f dBm", power));
 
     slow_power = FLOOR_DBM;
     fork
@@ -342,7 +348,7 @@ module tb_gotjoule;
 
   task check_below(input real power);
     below_power = power;
-    #(WEAK_RUN);
+    #(BELOW_RUN);
     if (below_peak >= ldu1_v_on)
       fail($sformatf("below: VRECT reached %.4f V at %.2f dBm, at or above the on-level", below_peak, power));
     if (below_burst) fail($sformatf("below: a burst came at %.2f dBm", power));

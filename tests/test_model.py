@@ -24,7 +24,7 @@ def compile_bench(tmp_path, params):
         (folder / "gotjoule_params.svh").write_text(params)
     out = tmp_path / "tb_gotjoule.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out)] + SOURCES,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=120, cwd=tmp_path)
     return result, out
 
 
@@ -47,8 +47,8 @@ def figures(vvp, *args):
         found = re.fullmatch(r"(\w+) = (-?[0-9.]+)", line.strip())
         assert found, f"unparsed line {line!r}"
         values[found.group(1)] = float(found.group(2))
-    assert set(values) == {"t_on_us", "t_enable_us", "t_clock_us", "t_close_us", "v_close", "t_open_us",
-                           "v_open"}
+    assert set(values) == {"t_on_us", "t_enable_us", "v_enable", "t_clock_us", "t_close_us", "v_close",
+                           "t_open_us", "v_open"}
     return values
 
 
@@ -85,8 +85,10 @@ def test_reservoir_ramp_follows_the_core_current(tmp_path, power_dbm, current_ua
 
 
 def test_on_delay_delays_enable_by_exactly_its_time(tmp_path):
+    # VRECT goes on rising at 0.05 V/us through the delay, so EN rises at 1.105 V.
     values = figures(bench(tmp_path))
     assert values["t_enable_us"] - values["t_on_us"] == pytest.approx(0.1, abs=1e-4)
+    assert values["v_enable"] == pytest.approx(1.105, abs=1e-4)
     slower = replaced(ROUND, "ldu1_on_delay = 100e-9", "ldu1_on_delay = 300e-9")
     values = figures(bench(tmp_path / "slower", slower))
     assert values["t_on_us"] == pytest.approx(22.0, abs=1e-4)
@@ -94,11 +96,13 @@ def test_on_delay_delays_enable_by_exactly_its_time(tmp_path):
 
 
 def test_late_reference_holds_enable_back(tmp_path):
-    # VRECT passes 0.8 V at 16 us, so a 10 us ready time holds EN until 26 us plus the on-delay.
+    # VRECT passes 0.8 V at 16 us, so a 10 us ready time holds EN until 26 us plus the on-delay, when
+    # VRECT has reached 1.305 V.
     late = replaced(ROUND, "ldu1_ready_time = 500e-9", "ldu1_ready_time = 10e-6")
     values = figures(bench(tmp_path, late))
     assert values["t_on_us"] == pytest.approx(22.0, abs=1e-4)
     assert values["t_enable_us"] == pytest.approx(26.1, abs=1e-4)
+    assert values["v_enable"] == pytest.approx(1.305, abs=1e-4)
 
 
 def test_storage_ramps_at_the_pump_current(tmp_path):
@@ -153,7 +157,8 @@ def mutated_bench(tmp_path, old, new):
     (folder / "gotjoule_params.svh").write_text(ROUND)
     out = tmp_path / "mutated.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out), SOURCES[0],
-                            str(tmp_path / "mutated.sv")], capture_output=True, text=True, timeout=120)
+                            str(tmp_path / "mutated.sv")], capture_output=True, text=True, timeout=120,
+                           cwd=tmp_path)
     assert built.returncode == 0, built.stderr
     return out
 
@@ -176,15 +181,26 @@ def test_unknown_scenario_fails(tmp_path):
     assert "tb_gotjoule: FAIL" in result.stdout
 
 
+@pytest.mark.parametrize("text", ["abc", "-14x", ""])
+def test_garbled_power_fails(tmp_path, text):
+    result = run(bench(tmp_path), "+scenario=figures", f"+power_dbm={text}")
+    assert result.returncode != 0
+    assert "tb_gotjoule: FAIL" in result.stdout
+
+
 def test_missing_include_fails_to_compile(tmp_path):
+    bench(tmp_path / "intact")
     result, _ = compile_bench(tmp_path, None)
     assert result.returncode != 0
+    assert "gotjoule_params.svh not found" in result.stdout + result.stderr
 
 
 def test_garbled_include_fails_to_compile(tmp_path):
+    bench(tmp_path / "intact")
     garbled = ROUND[: ROUND.index("'{1.0e-6, 1.0e-6")] + "\n" + ROUND[ROUND.index("real reservoir"):]
     result, _ = compile_bench(tmp_path, garbled)
     assert result.returncode != 0
+    assert "gotjoule_params.svh:11: syntax error" in result.stdout + result.stderr
 
 
 def test_descending_axis_fails_at_time_zero(tmp_path):
@@ -192,3 +208,34 @@ def test_descending_axis_fails_at_time_zero(tmp_path):
     result = run(bench(tmp_path, descending), "+scenario=started")
     assert result.returncode != 0
     assert "core_vrect is not ascending" in result.stdout + result.stderr
+
+
+UNCONNECTED = """`timescale 1ns/1ps
+module unconnected_top;
+  real vrect, vstore, vout;
+  logic switch_closed, clock_on;
+  gotjoule #(.STORE_CAPACITANCE(10e-12), .STORE_START(2.9)) dut (
+    .vrect(vrect), .vstore(vstore), .vout(vout), .switch_closed(switch_closed), .clock_on(clock_on));
+  initial begin
+    #100000;
+    $display("vrect = %.6f", vrect);
+    $display("enable = %b", dut.enable);
+    $finish(0);
+  end
+endmodule
+"""
+
+
+def test_unconnected_power_means_no_field(tmp_path):
+    # At 0 dBm the round core would lift VRECT to 1.1 V in 11 us, so 100 us without charge shows no field.
+    (tmp_path / "top.sv").write_text(UNCONNECTED)
+    folder = tmp_path / "params"
+    folder.mkdir()
+    (folder / "gotjoule_params.svh").write_text(ROUND)
+    out = tmp_path / "top.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(out), str(tmp_path / "top.sv"),
+                            SOURCES[1]], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    assert built.returncode == 0, built.stderr
+    result = run(out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == ["vrect = 0.000000", "enable = 0"]
