@@ -427,8 +427,10 @@ def run_model(folder, report=print):
                                 capture_output=True, text=True)
         (Path(folder) / f"model_{scenario}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
-            raise SimulationError(f"model scenario {scenario} exited with {result.returncode}: "
-                                  f"{(result.stdout + result.stderr).strip()[-500:]}")
+            lines = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+            failures = [line for line in lines if line.startswith("tb_gotjoule: FAIL")]
+            reason = (failures or lines or ["no output"])[0]
+            raise SimulationError(f"model scenario {scenario} exited with {result.returncode}: {reason}")
         outputs[scenario] = result.stdout
     if "tb_gotjoule: all checks passed" not in outputs["checks"]:
         raise SimulationError("the model's checks did not report a pass")
@@ -477,15 +479,22 @@ def main(argv=None):
 
     folder = Path(args.workdir).resolve()
     bench = Bench(folder, Path(args.header).resolve(), Path(args.netlist).resolve())
+    failure = None
     try:
         tables = characterise(bench)
-        print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")
-        path = params.write(folder, tables, COMMAND, args.corner)
-        print(f"wrote {path}")
-        found = run_model(folder)
-    except (SimulationError, MeasurementError, params.ParamsError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")
+    except (SimulationError, MeasurementError) as error:
+        failure = error
+    print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")
+    if failure is None:
+        try:
+            path = params.write(folder, tables, COMMAND, args.corner)
+            print(f"wrote {path}")
+            found = run_model(folder)
+        except (SimulationError, MeasurementError, params.ParamsError) as error:
+            failure = error
+    if failure is not None:
+        sys.stdout.flush()
+        print(f"characterise: {failure}", file=sys.stderr)
         return 1
 
     for name in ("ldu1_v_on", "ldu1_v_off", "ldu2_v_close", "ldu2_v_open", "ldu2_v_stop", "ldu2_v_restart"):
