@@ -1,5 +1,6 @@
 import math
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -9,7 +10,7 @@ from harvest.characterise import (CORE_CLAMP_FROM, CORE_PERIODS, CORE_VRECT, Wav
 from harvest.measure import (MeasurementError, crossing, crossings, delay, mean, period_mean, read_vectors,
                              settle_time, updown_mean, value_at)
 
-CASES = "tests/cases"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def sampled(function, stop, count=4001):
