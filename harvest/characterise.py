@@ -2,9 +2,10 @@
 
 import argparse
 import os
-import resource
+import threading
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -100,6 +101,7 @@ class Bench:
         self.netlist = netlist
         self.report = report
         self.cpu_seconds = 0.0
+        self.lock = threading.Lock()
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(
             SPICEINIT + f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
@@ -128,16 +130,19 @@ class Bench:
         ]
         deck.write_text("\n".join(text) + "\n")
 
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name],
-                                cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_seconds += seconds
-        self.report(f"{name}: {seconds:.1f} CPU s")
+        # The CPU time is read from this child alone, since other decks may run beside it.
+        process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=self.folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                                   stderr=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds += seconds
+            self.report(f"{name}: {seconds:.1f} CPU s")
 
-        if result.returncode != 0:
-            raise SimulationError(f"{deck}: ngspice exited with {result.returncode}, see {log}")
+        if process.returncode != 0:
+            raise SimulationError(f"{deck}: ngspice exited with {process.returncode}, see {log}")
         text = log.read_text(errors="replace") if log.exists() else ""
         for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
             if marker in text:
@@ -191,25 +196,27 @@ def core_drive():
     return drive
 
 
-def characterise_core(bench):
+def core_row(bench, power):
     drive = core_drive()
     m = drive.marks
-    table = []
-    for power in CORE_POWERS:
-        name = f"core_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
-        step = rf.PERIOD / rf.STEPS_PER_PERIOD
-        wave = bench.run(name, f"core at {power} dBm, VRECT up and down",
-                         [f".param p_dbm={power}", f"vforce force 0 {drive.pwl()}"], "benches/model_core.cir",
-                         ["v(VRECT)", "i(vmeter)"], step, drive.time, klu=True)
-        t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
-        row = []
-        for level in CORE_VRECT:
-            prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
-            rising = (m[prefix + "up"], m[prefix + "top"])
-            falling = (m[prefix + "down"], m[prefix + "end"])
-            with reading(f"core current at {power} dBm and VRECT {level} V"):
-                row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
-        table.append(row)
+    name = f"core_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
+    step = rf.PERIOD / rf.STEPS_PER_PERIOD
+    wave = bench.run(name, f"core at {power} dBm, VRECT up and down",
+                     [f".param p_dbm={power}", f"vforce force 0 {drive.pwl()}"], "benches/model_core.cir",
+                     ["v(VRECT)", "i(vmeter)"], step, drive.time, klu=True)
+    t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
+    row = []
+    for level in CORE_VRECT:
+        prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
+        rising = (m[prefix + "up"], m[prefix + "top"])
+        falling = (m[prefix + "down"], m[prefix + "end"])
+        with reading(f"core current at {power} dBm and VRECT {level} V"):
+            row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
+    return row
+
+
+def characterise_core(bench):
+    table = [core_row(bench, power) for power in CORE_POWERS]
     return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
 
 
@@ -454,14 +461,19 @@ def figures(text):
     return found
 
 
-def characterise(bench):
-    tables = {}
-    tables.update(characterise_reservoir(bench))
-    tables.update(characterise_ldu1(bench))
-    tables.update(characterise_ldu2(bench))
-    tables.update(characterise_idle(bench, tables["ldu1_v_on"]))
-    tables.update(characterise_pump(bench, tables["ldu1_v_on"], tables["ldu1_v_off"]))
-    tables.update(characterise_core(bench))
+def characterise(bench, jobs=1):
+    """Every table. Decks that do not need another's result run at once, up to jobs at a time."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        ldu1 = pool.submit(characterise_ldu1, bench)
+        others = [pool.submit(characterise_reservoir, bench), pool.submit(characterise_ldu2, bench)]
+        rows = [pool.submit(core_row, bench, power) for power in CORE_POWERS]
+        tables = dict(ldu1.result())
+        others.append(pool.submit(characterise_idle, bench, tables["ldu1_v_on"]))
+        others.append(pool.submit(characterise_pump, bench, tables["ldu1_v_on"], tables["ldu1_v_off"]))
+        for future in others:
+            tables.update(future.result())
+        tables.update({"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT,
+                       "core_current": [row.result() for row in rows]})
     return tables
 
 
@@ -471,6 +483,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", ""))
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", ""))
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="decks run at once, one thread each")
     args = parser.parse_args(argv)
     for name in ("header", "netlist", "workdir", "corner"):
         if not getattr(args, name):
@@ -481,7 +494,7 @@ def main(argv=None):
     bench = Bench(folder, Path(args.header).resolve(), Path(args.netlist).resolve())
     failure = None
     try:
-        tables = characterise(bench)
+        tables = characterise(bench, args.jobs)
     except (SimulationError, MeasurementError) as error:
         failure = error
     print(f"simulations: {bench.cpu_seconds:.1f} CPU s in all")

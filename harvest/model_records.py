@@ -61,7 +61,12 @@ def record_corner(config, corner, out, jobs):
     folder.mkdir(parents=True)
 
     # tables at this corner, from the model bench's own block simulations
-    run(["signoff", "sim", config, "model", "--corner", corner, "--samples", "0", "--out", str(folder / "sim")])
+    try:
+        run(["signoff", "sim", config, "model", "--corner", corner, "--samples", "0", "--out", str(folder / "sim")])
+    except RecordError:
+        log = folder / "sim" / "spec" / "model" / corner / "command.log"
+        reason = log.read_text(errors="replace").strip().splitlines()[-1:] if log.is_file() else []
+        raise RecordError(f"the model bench failed at {corner}: {' '.join(reason) or 'no command log'}") from None
     params = folder / "sim" / "spec" / "model" / corner / "gotjoule_params.svh"
     if not params.is_file():
         raise RecordError(f"the model bench wrote no {params}")
@@ -100,11 +105,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    try:
-        for corner in args.corners.split(","):
+    # A corner that fails leaves its reason in failed.txt, and the others still run.
+    failed = []
+    for corner in args.corners.split(","):
+        try:
             record_corner(args.config, corner, out, args.jobs)
-    except RecordError as error:
-        print(f"model_records: {error}", file=sys.stderr)
+        except RecordError as error:
+            (out / corner).mkdir(parents=True, exist_ok=True)
+            (out / corner / "failed.txt").write_text(f"{error}\n")
+            print(f"model_records: {corner}: {error}", file=sys.stderr)
+            failed.append(corner)
+    if failed:
+        print(f"model_records: failed at {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 
