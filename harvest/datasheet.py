@@ -223,11 +223,17 @@ def build(root, out):
         printed = read_printed(log, names)
         sweep[corner] = [printed[name] for name in names]
 
+    # A corner whose model records failed is reported with its reason, never left out silently.
     model_commit = commit_of(root / "build/model/commit")
-    model_params = {corner: read_params(root / f"build/model/{corner}/gotjoule_params.svh")
-                    for corner in MODEL_CORNERS}
-    model_sweep = {corner: read_csv(root / f"build/model/{corner}/sweep.csv") for corner in MODEL_CORNERS}
-    model_low = {corner: read_csv(root / f"build/model/{corner}/low_power.csv") for corner in MODEL_CORNERS}
+    model_failed = {}
+    for corner in MODEL_CORNERS:
+        reason = root / f"build/model/{corner}/failed.txt"
+        if reason.is_file():
+            model_failed[corner] = " ".join(reason.read_text().split())
+    recorded = [corner for corner in MODEL_CORNERS if corner not in model_failed]
+    model_params = {corner: read_params(root / f"build/model/{corner}/gotjoule_params.svh") for corner in recorded}
+    model_sweep = {corner: read_csv(root / f"build/model/{corner}/sweep.csv") for corner in recorded}
+    model_low = {corner: read_csv(root / f"build/model/{corner}/low_power.csv") for corner in recorded}
 
     images = out / "datasheet"
     images.mkdir(parents=True, exist_ok=True)
@@ -352,6 +358,10 @@ def build(root, out):
             first = "none in 1 s" if record["t_first_burst_s"] < 0 else format_number(record["t_first_burst_s"] * 1e3)
             period = "none in 1 s" if record["burst_period_s"] < 0 else format_number(record["burst_period_s"] * 1e3)
             add(f"| {corner} | {record['power_dbm']:g} | {first} | {period} |")
+    add("")
+    for corner, reason in model_failed.items():
+        add("")
+        add(f"At {corner} the model records failed, so this corner has no model figures: {reason}")
     add("")
     add("![Time to the first burst](datasheet/first_burst.png)")
     add("")
