@@ -621,3 +621,22 @@ Closure before the pump ran
    entries), and in the fresh-clone CI run the switch closes after EN at every corner, at 2.983 to
    3.158 V. The reopening now sits at 1.560 to 1.605 V, below 1.6 V at ss_cold and ss_hot, which stays
    open.
+
+Model
+-----
+
+Storage jumped while the switch was closed
+   With the tt tables, the model's self-checks failed at -5 dBm: after the switch closed, VSTORE held
+   for 6.4 us and then jumped from 2.80 to 3.89 V in one step, with STOP already high. Each of VSTORE
+   and VOUT limited the step by its own current, and the closed switch's conductance (1/363 ohm) made
+   either look as if no step could move it by more than 1 mV, so the step grew to its 10 us limit while
+   the pair moved together. With the switch closed, the pair is now limited as one node with the
+   storage's and the load's capacitance, and the clock-stop and opening levels are approached at the
+   pair's slope. The checks then passed, and the started run gave 3.034 us and 3.083 V as before.
+
+Model bench at ss_cold (open)
+   The model bench's pump deck stops at ss_cold: with the VCO and pump running from a VRECT source that
+   falls at 0.3 V/us, EN did not fall even at 0.6 V, against a slow off-level of 0.850 V (one trial run
+   of ``signoff sim signoff/gotjoule.toml model --corner ss_cold``). LDU1's own bench, without the VCO's
+   bias load, releases at the fast fall at ss_cold. The cause was not found in the time given, so the
+   model has no ss_cold tables and ``make model`` reports that corner as failed.
