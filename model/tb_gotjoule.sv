@@ -10,6 +10,8 @@ module tb_gotjoule;
   localparam real STARTED_LIMIT = 1e6;
   localparam real FIGURES_LIMIT = 20e6;
   localparam real CHECK_LIMIT = 20e6;
+  localparam real SLOW_STEP_DB = 0.1;
+  localparam real SLOW_HOLD = 200e3;
   localparam real BELOW_RUN = 20e6;
   localparam real SAMPLE_PERIOD = 1e3;
 
@@ -295,10 +297,15 @@ module tb_gotjoule;
     join
   endtask
 
-  // Slow rise: EN at the on-level with the reference long ready, then at the off-level without a field
-  task check_slow(input real power);
+  // Slow rise: EN at the on-level with the reference long ready, then at the off-level without a field.
+  // The field first holds VRECT just under the on-level until the reference is ready, since at a corner
+  // with a late reference even a power near the sensitivity crosses the on-level before it.
+  task check_slow(input real sensitivity, input real power);
     bit level_path;
     real t_edge;
+    slow_power = sensitivity - SLOW_STEP_DB;
+    #(SLOW_HOLD);
+    if (slow.enable !== 1'b0) fail($sformatf("slow: EN rose below the sensitivity, at %.2f dBm", slow_power));
     slow_power = power;
     fork
       @(posedge slow.enable);
@@ -383,7 +390,7 @@ module tb_gotjoule;
     sensitivity = refined_sensitivity(row);
     fork
       check_started();
-      check_slow(lifting);
+      check_slow(sensitivity, lifting);
       check_unloaded(core_power_dbm[CORE_POWERS - 1]);
       check_below(sensitivity - 1.0);
       check_gap();
