@@ -91,7 +91,7 @@ The storage and the MCU supply are:
    i_switch       = (VSTORE - VOUT) / R_switch    while the switch is closed, else 0
 
 ``i_pump`` is the pump's output table while the clock runs and zero otherwise. ``i_ldu2`` is LDU2's
-current in the switch state it is in, as measured at 3.0 V.
+current in the switch state it is in, as measured at 2.9 V open and 3.0 V closed.
 
 A load cannot draw from an empty node, so every current that the reservoir or the storage supplies fades
 out linearly over its last 50 mV. Without that, an empty node would be driven below 0 V.
@@ -162,7 +162,7 @@ The model carries mean currents only. It leaves out:
 * any dependence on temperature or process other than through the tables of its corner, and mismatch;
 * LDU2's own start-up and ready time, its behaviour below 1.6 V, and any release latency of STOP;
 * the leakage of the open switch, and any MCU load other than a resistor and a capacitor;
-* LDU2's current away from 3.0 V, which is taken as constant;
+* LDU2's current away from the levels it was measured at, which is taken as constant;
 * a latency's dependence on the slew rate, since each is one number measured at one slew.
 
 Currents outside a table's range are held at its edge values, so the tables must cover the voltages of
@@ -212,7 +212,7 @@ ascends.
    * - ``ldu1_ready_time``, ``ldu1_on_delay``, ``ldu1_off_delay``, ``vco_start_time``, ``ldu2_*_delay``
      - the latencies
    * - ``ldu2_current_open``, ``ldu2_current_closed``
-     - LDU2's current at 3.0 V in each switch state, the MCU excluded
+     - LDU2's current at 2.9 V open and 3.0 V closed, the MCU excluded
    * - ``switch_resistance``
      - the closed switch at 3.0 V and 10 uA
 

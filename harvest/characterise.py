@@ -360,7 +360,8 @@ def characterise_pump(bench, v_on, v_off):
 
 # LDU2 and the switch
 def characterise_ldu2(bench):
-    drive = Waveform(0.0).ramp(2.6, 0.1e6).hold(34e-6).ramp(3.0, 0.1e6).hold(10e-6)
+    # The open state is held at 2.9 V, under the lowest static closing level (2.947 V at ff_hot).
+    drive = Waveform(0.0).ramp(2.6, 0.1e6).hold(34e-6).ramp(2.9, 0.1e6).hold(10e-6)
     drive.mark("open_from").hold(10e-6).mark("open_to")
     drive.ramp(3.6, 10e3).mark("rise_end").hold(5e-6).mark("fall")
     drive.ramp(2.9, 20e3).mark("restart_end").ramp(3.0, 0.1e6).hold(10e-6)
@@ -378,9 +379,9 @@ def characterise_ldu2(bench):
     m = drive.marks
 
     # slow levels
-    with reading("LDU2 slow closing level, 3.0 to 3.6 V"):
+    with reading("LDU2 slow closing level, 2.9 to 3.6 V"):
         t_close = crossing(t, closed, 0.0, "rise", m["open_to"], m["rise_end"])
-    with reading("LDU2 slow stop level, 3.0 to 3.6 V"):
+    with reading("LDU2 slow stop level, 2.9 to 3.6 V"):
         t_stop = crossing(t, stopped, 0.0, "rise", m["open_to"], m["rise_end"])
     with reading("LDU2 slow restart level, 3.6 to 2.9 V"):
         t_restart = crossing(t, stopped, 0.0, "fall", m["fall"], m["restart_end"])
@@ -389,14 +390,14 @@ def characterise_ldu2(bench):
     levels = {"ldu2_v_close": value_at(t, v, t_close), "ldu2_v_stop": value_at(t, v, t_stop),
               "ldu2_v_restart": value_at(t, v, t_restart), "ldu2_v_open": value_at(t, v, t_open)}
 
-    # currents at 3.0 V
+    # currents, open at 2.9 V and closed at 3.0 V
     for name, state, want in (("open", "open_from", False), ("closed", "closed_from", True)):
         a, b = m[state], m[state.replace("from", "to")]
         flags = [c > 0 for time, c in zip(t, closed) if a <= time <= b]
         if not flags or any(flag != want for flag in flags):
-            raise MeasurementError(f"the switch is not {name} throughout the hold at 3.0 V")
+            raise MeasurementError(f"the switch is not {name} throughout its hold")
         if any(s > 0 for time, s in zip(t, stopped) if a <= time <= b):
-            raise MeasurementError(f"STOP is high in the hold at 3.0 V with the switch {name}")
+            raise MeasurementError(f"STOP is high in the hold with the switch {name}")
     a, b = m["closed_from"], m["closed_to"]
     drop = mean(t, v, a, b) - mean(t, wave["v(VOUT)"], a, b)
     load = mean(t, wave["i(vload)"], a, b)
