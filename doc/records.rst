@@ -409,3 +409,42 @@ copy of commit a107443 with the step changed to 36 ps. It gave v_rect_max 1.6423
 at 28 ps in the same CI run, an overshoot of 8.215 mV against 8.226 mV and a ripple of 4.765 mV against
 4.787 mV, in 182 s of CPU. That bench steps at 36 ps too. The sensitivity search, ``pce`` and the
 recorded rectifier runs keep 40 points per period, since no run has compared them.
+
+PCE against available power
+---------------------------
+
+``make records`` (``signoff sim benches/records.toml pce_sweep --corner tt,ss_cold,ff_hot``) at commit
+ed5e2a7, on the extracted core. Five cores in one deck, each with its own source at -14, -12, -10, -8
+and -5 dBm, deliver into a 1.0 V hold. PCE is the DC power into the hold over the available power,
+averaged over the last 300 RF periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -14 dBm
+     - -12 dBm
+     - -10 dBm
+     - -8 dBm
+     - -5 dBm
+   * - tt
+     - 23.25 %
+     - 22.72 %
+     - 20.59 %
+     - 17.70 %
+     - 12.83 %
+   * - ss_cold
+     - 17.94 %
+     - 19.35 %
+     - 18.46 %
+     - 16.50 %
+     - 12.54 %
+   * - ff_hot
+     - 21.13 %
+     - 21.90 %
+     - 20.09 %
+     - 16.81 %
+     - 11.32 %
+
+The -10 dBm figures match those of the ``pce`` bench at the same corners. Above -12 dBm the efficiency at
+a 1.0 V output falls with power at every corner. The cause was not looked into.

@@ -27,56 +27,80 @@ RFID Functionality" (doctoral thesis, Graz University of Technology, 2014), sect
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit c9e238a with an empty HOME
+The figures below come from one run of `.ci/run` in a fresh clone of commit 332c0d9 with an empty HOME
 (the fresh-clone CI run), which ran `signoff run` on both configurations. The rectifier core and its
 clamp are simulated from the extracted layout in every bench that holds them, and every other block from
-its schematic. The verdicts were SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures
-are all listed in `signoff/pending`.
+its schematic. The model's figures come from the model bench of the same run. The verdicts were
+SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures are all listed in
+`signoff/pending`. The datasheet, `doc/datasheet.md`, gives every row with its view and the main curves.
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Sensitivity (`sensitivity`) | at most -14 dBm | -18.28 dBm | ss_cold, ss_hot | met, stretch -18 dBm met |
+| Sensitivity (`sensitivity`) | at most -14 dBm | -18.25 dBm | ss_cold, ss_hot | met, stretch -18 dBm met |
 | Power conversion efficiency, -10 dBm, 1.0 V (`pce`) | at least 15% | 18.16% (ss_hot) to 21.04% | all five | met |
 | Highest rectifier output at -5 dBm (`clamp`) | at most 1.8 V | 1.481 to 1.762 V (ff_cold) | all five | met |
-| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 352.9 nW latch reset, 344.3 nW set | tt | met, stretch 200 nW missed |
+| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 352.9 nW | tt | met, stretch 200 nW missed |
 | LDU1 on-level (`ldu1_levels`) | 1.0 to 1.2 V | 1.113 to 1.130 V | all five | met |
 | LDU1 on-level, 30 samples | 1.0 to 1.2 V | 14 of 30 samples give no enable by 1.25 V | tt | out of reach, three recorded attempts |
 | No enable on ramps to 0.95 V in 1 us and 100 us (`ldu1_startup`) | 0 | 0 | all five | met |
 | Enable level rising on from 0.95 V | at most 1.2 V | 1.116 to 1.134 V | all five | met |
-| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 2.983 V (ff_hot) to 3.158 V (ss_cold) | all five | met |
+| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 2.991 V (ff_hot) to 3.159 V (ss_cold) | all five | met |
 | Clock stop before the first closure | 0 | 0 | all five | met |
 | Whole circuit completes a burst, tt (`system.burst_done`) | 1 | 1 | tt | met |
-| Whole circuit completes a burst | 1 | 1 at tt, ff_cold, ff_hot; 0 at ss_cold and ss_hot, which reopen at 1.594 and 1.560 V | all five | unmet |
-| LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.671 V to none, 11 of 30 outside | tt | unmet |
-| Stop level less closing level, 30 samples | at least 0 | -9.99 (no stop) to 0.530 V, 14 of 30 outside | tt | unmet |
+| Whole circuit completes a burst | 1 | 1 at four corners; 0 at ss_hot, which reopens at 1.569 V | all five | unmet |
+| LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.731 V to none, 7 of 30 outside | tt | unmet |
+| Stop level less closing level, 30 samples | at least 0 | -9.99 (no stop) to 0.508 V, 11 of 30 outside | tt | unmet |
 | No closure on storage ramps to 2.7 V in 1 us and 100 us (`ldu2_startup`) | 0 | 0 | all five | met |
-| Closing level rising on from 2.7 V | at most 3.25 V | 2.947 to 3.068 V | all five | met |
-| Time to first closure from the started state, transistors | recorded | 2.857 us | tt | recorded |
-| Time to first closure and closing level, model | within 15% | | tt | model not built yet |
+| Closing level rising on from 2.7 V | at most 3.25 V | 2.942 to 3.066 V | all five | met |
+| Time to first closure from the started state, transistors | recorded | 2.845 us | tt | recorded |
+| Time to first closure from the started state, model (`model`) | recorded | 3.008 us | tt | recorded |
+| Model against transistors (goal) | within 15% | 5.7% | tt | met |
+| Closing level in the model | 2.75 to 3.25 V | 3.079 V | tt | met |
 
 The project's own rows, which the design review and the corner work added, are all in
 `signoff/gotjoule.toml`. Met at all five corners: the thin-oxide pump stress (1.778 to 1.826 V against
-1.95 V), the clamp loop's overshoot after a 10 uA load step (7.7 to 20.5 mV against 100 mV) and its
+1.95 V), the clamp loop's overshoot after a 10 uA load step (7.7 to 21.2 mV against 100 mV) and its
 ripple (4.0 to 5.9 mV against 20 mV), no enable on a 10 us first rise, LDU2's quasi-static closing
-(2.947 to 3.023 V) and stop, LDU2's stop level (3.114 to 3.201 V), opening level (1.694 to 1.715 V),
-readiness, no closure after a dip or a return, the climb from 2.2 V, and the fast and second-burst
-openings. Unmet: LDU1's fast levels (0.17 to 0.18 V on and 0.09 to 0.15 V off from the slow levels,
-against 0.1 V), its first enable (0.31 to 0.33 V late), its ready time (0.93 to 1.81 us against 1 us),
-LDU2's currents (152 to 406 nA open, 481 to 1201 nA closed), its fast closing at ss_cold (3.281 V), its
-closing from an empty storage at ss_cold (3.435 V), its second stop at ss_cold and ss_hot, and its
-mismatch rows. The enable level in the whole circuit (1.415 to 1.509 V) is 0.28 to 0.40 V above the
-slow on-level at the same corner, against a goal of 0.1 V.
+(2.947 to 3.023 V) and stop, LDU2's clock-stop level (3.257 to 3.345 V, at most 3.6 V) and its margin over
+the closing level (0.301 to 0.313 V), the opening level (1.696 to 1.719 V), readiness, no closure after a
+dip or a return, and the second burst's stop (3.242 to 3.426 V). Unmet: LDU1's fast levels (0.17 to
+0.18 V on and 0.09 to 0.15 V off from the slow levels, against 0.1 V), its first enable (0.31 to 0.33 V
+late), its ready time (0.93 to 1.81 us against 1 us), LDU2's currents (149 to 387 nA open, 462 to
+1184 nA closed, peaks up to 7.3 uA), its fast closing at ss_cold (3.251 V), its closing from an empty
+storage at ss_cold and ss_hot (3.432 and 3.289 V), its fast and second openings at ff_hot and ff_cold,
+its opening after the climb at ff_hot (1.522 V), and its mismatch rows. The enable level in the whole
+circuit (1.412 to 1.510 V) is 0.28 to 0.40 V above the slow on-level at the same corner, against a goal
+of 0.1 V.
 
-The whole circuit at tt, from the `system` run of the fresh-clone CI run, is in `doc/system_tt.png`.
-The reservoir charges at -10 dBm, LDU1 enables the pump at 1.68 us and 1.51 V, the storage rises from
-2.9 V and the switch closes at 2.86 us and 3.08 V into the MCU load, then reopens at 1.600 V.
+The whole circuit at tt, from the `system` run of the fresh-clone CI run: the reservoir charges at
+-10 dBm, LDU1 enables the pump at 1.68 us and 1.51 V, the storage rises from 2.9 V and the switch closes
+at 2.84 us and 3.08 V into the MCU load, then reopens at 1.602 V.
 
-![Whole circuit at tt, -10 dBm](doc/system_tt.png)
+![Whole circuit at tt, -10 dBm](doc/datasheet/burst_tt.png)
 
 The runs too long for CI (the crossings of the specification's ranges, discontinuous mode at -14 dBm,
-the first burst from an empty storage, the gate boosts, the core's leakage and the VCO and pump at each
-corner) are in `doc/records.rst`, each with its command and commit. Design failures and their fixes are
-in `doc/failures.rst`, and the design review table in `doc/design_review.rst`.
+the first burst from an empty storage, the gate boosts, the core's leakage, the VCO and pump at each
+corner, the PCE sweep and the time steps of the RF benches) are in `doc/records.rst`, each with its
+command and commit. Design failures and their fixes are in `doc/failures.rst`, and the design review
+table in `doc/design_review.rst`.
+
+## Model
+
+`model/gotjoule.sv` is a real-number SystemVerilog model for the MCU team's chip simulations, described
+in `doc/model.rst`. It integrates the reservoir, the storage and VOUT from tables of the blocks and
+carries their latencies (the LDU1 reference's ready time, the comparator delays, the VCO's start and
+LDU2's delays). The `model` bench (`python3 -m harvest.characterise -j 4`) builds every table at the
+corner from block simulations with the extracted core, writes them as `gotjoule_params.svh` into its run
+folder, compiles the model and `model/tb_gotjoule.sv` with Icarus, runs the self-checks and then the
+started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.008 us and 3.079 V,
+against 2.845 us and 3.081 V for the transistors (5.7%). Its simulations took 249 CPU seconds and
+133 s of wall time at four decks at once, against 821 s for `system` at tt. The planted ladder fault
+(the close comparator on the stop tap) moved the model's closing level to 3.327 V in a copy of commit
+ea105bd and was caught by model_close in the CI run.
+
+`make model` runs that bench at tt, ss_cold, ss_hot and ff_hot and then the long model runs with the
+product's 100 nF storage: the time from an empty storage to the first burst and the burst period
+against power, and a -14 dBm run from 2.9 V. The results are in `doc/datasheet.md`.
 
 ## Drawn core
 
@@ -95,26 +119,33 @@ tt, 27 C and -14 dBm with `make matching`, to 96.59 nH.
 Every RF bench drives RFIN from an 868 MHz source of the stated available power through 50 ohm and the
 series inductor, whose Q of 30 is a series resistance, read from `benches/matching.inc`. Transistor
 benches use a 10 pF storage in place of the product's 100 nF, and the MCU is 300 kohm (10 uA at 3 V)
-with 1 pF of decoupling. The run time is each ngspice run's time inside the fresh-clone CI run, one thread a run, where eight runs
-share eight cores.
+with 1 pF of decoupling. The run time is each run's wall time inside the fresh-clone CI run, one thread
+an ngspice run, where eight runs share eight cores.
 
 | Bench | What it runs | Main figures | Run time at tt |
 |---|---|---|---|
-| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 17.0 min (22.6 min at ss_cold) |
-| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power, eight probes of 1500 RF cycles | p_min_dbm | 16.9 min at ss_cold |
-| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 17 s |
-| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step | v_rect_max, overshoot_mv, ripple_mv | 4.6 min |
-| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 41 s |
-| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down | v_on, v_off, fast and first-enable errors | 64 s |
-| `ldu1_startup` | VRECT ramps to 0.95 V in 1, 10 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_10us, enables_100us, v_enable, ready_us | 95 s |
-| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us | closing, opening and stop levels of each, currents, ready | 11 s |
-| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 64 s |
-| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 5 s |
+| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening, 32 points per RF period | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 13.7 min (16.8 min at ss_cold) |
+| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power from -22 to -14 dBm to 0.25 dB, seven probes of 1500 RF cycles | p_min_dbm | 15.3 min at ss_hot |
+| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 20 s |
+| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step, 32 points per RF period | v_rect_max, overshoot_mv, ripple_mv | 4.3 min |
+| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 42 s |
+| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down; a mismatch sample ends once EN sets on the slow rise | v_on, v_off, fast and first-enable errors | 65 s |
+| `ldu1_startup` | VRECT ramps to 0.95 V in 1 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable, ready_us | 62 s |
+| `ldu1_ramp10` | VRECT ramps to 0.95 V in 10 us and holds | enables_10us | 8 s |
+| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us | closing, opening and stop levels of each, currents, ready | 14 s |
+| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 68 s |
+| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 7 s |
+| `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.2 min (249 CPU s) |
 
-The fresh-clone CI run took 33.6 minutes of wall time on 8 cores, against the 30 minutes it aims at. A second run, of commit c246df0 with only documents and a comment changed, gave the same verdicts in 36.3 minutes, with `system` at up to 24.5 minutes (ss_hot), `sensitivity` 17.2 and `clamp` 5.4.
-The whole-circuit runs start about 10 minutes in, after the rows ahead of them, and the slowest ends at
-33.1 minutes. This stays in the open items. Every bench's time-out is at least four times its run time
-in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30).
+The fresh-clone CI run took 26.8 minutes of wall time on 8 cores (1606 s), against the 30 minutes it
+aims at. The whole-circuit runs started 7 to 8 minutes in, after the rows ahead of them, and the last
+ended at 24.8 minutes; the two planted faults of gotjoule then took 2 minutes. Every bench's time-out is
+at least four times its run time in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the
+rest 30). Three changes brought it down from 33.6 and 36.3 minutes: the whole-circuit and clamp benches
+step at 32 points per RF period, which at tt gave the same figures within 1.3 mV and 0.2% (design
+records), the sensitivity search starts from a bracket whose top is the specification's -14 dBm, and the
+LDU1 benches carry less (a mismatch sample of `ldu1_levels` ends once its slow on-level is read, and the
+10 us ramp has a deck of its own).
 
 The started state of `system` (and of the discontinuous runs from 2.9 V) is in
 `benches/started_state.inc`: the field switched on with the reservoir and the whole first half at 0 V,
@@ -133,6 +164,18 @@ figure to the specification's limits and compares the locked limits with the pro
 whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failures that are
 all on the open-items list, `signoff/pending`, which CI prints.
 
+## Planted faults
+
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy, and each was caught in the
+fresh-clone CI run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `fault_rectifier` | one stage's compensating gate tied to its own node | pce of rect_core, on the extracted core |
+| `fault_layout` | a missing contact in the drawn core | LVS of rect_core |
+| `fault_ladder` | LDU2's close comparator wired to the stop tap | model_close, through the model bench |
+| `stop_tied_low` | LDU2's stop input to the latch tied low | ldu2_stop |
+
 ## Use
 
 | Command | What it does |
@@ -143,13 +186,17 @@ all on the open-items list, `signoff/pending`, which CI prints.
 | `make corners` | the whole circuit at every corner |
 | `make mc` | the LDU1 and LDU2 level benches with 30 mismatch samples, and the whole circuit with three seeds at tt |
 | `make matching` | tunes the series inductor on the extracted core and rewrites `benches/matching.inc` |
-| `make records` | gate boosts, the core's current against VRECT, VCO and pump at each corner |
+| `make records` | gate boosts, the core's current against VRECT, VCO and pump at each corner, and PCE against power at tt, ss_cold and ff_hot |
+| `make model` | the model's unit tests, then the model bench and the long model runs at tt, ss_cold, ss_hot and ff_hot, into `build/model/` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `make test` (or `make signoff`), the PCE sweep and the model runs, making any that is missing first |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make discontinuous` | the whole circuit at -14 dBm from an empty and a full storage |
 | `make first_burst` | the whole circuit at -10 dBm from an empty storage to its first burst |
 
 `.ci/run` installs the Python and Debian packages that the project uses, checks that ngspice, Icarus
-Verilog, Magic and signoff are present, and runs `make test`.
+Verilog 13 or later, Magic and signoff are present, and runs `make test`. The model's parameter tables
+are arrays of reals with initialisers, which Icarus 12 does not compile, so Icarus 13 must come first on
+PATH.
 
 ## Files
 
@@ -158,7 +205,8 @@ Verilog, Magic and signoff are present, and runs `make test`.
 | `circuits/` | one hand-written subcircuit per block, the LDU groups and the top level `gotjoule.spice` |
 | `layout/` | the Magic Tcl script of the drawn core and the renderer of its PNG |
 | `benches/` | ngspice decks, the RF source, the tuned inductor, the started state and the configurations of the recorded runs |
-| `harvest/` | the sensitivity search, the inductor tuning and the plot of a whole-circuit run |
+| `harvest/` | the sensitivity search, the inductor tuning, the model's characterisation and its measurements, the model records, the datasheet and area estimate, and the plot of a whole-circuit run |
+| `model/` | the real-number model, its self-checking testbench and the testbench of the long model runs |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `tests/` | unit tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, recorded runs, plots |
+| `doc/` | datasheet, model page, design review, design failures, recorded runs, plots |
