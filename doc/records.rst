@@ -448,3 +448,107 @@ averaged over the last 300 RF periods.
 
 The -10 dBm figures match those of the ``pce`` bench at the same corners. Above -12 dBm the efficiency at
 a 1.0 V output falls with power at every corner. The cause was not looked into.
+
+Model runs with the 100 nF storage
+----------------------------------
+
+``make model`` (``python3 -m harvest.model_records``, each corner in its own process) at commit e4873ca.
+At each corner the model bench (``signoff sim signoff/gotjoule.toml model``) builds the tables from
+block simulations with the extracted core, and the model (``model/tb_records.sv``) then runs with the
+product's 100 nF storage. The first burst is timed from an empty storage with the field switched on at
+time zero, and the period is the time between the first two closings. A run ends after one second of
+model time, so "none" means no closing within a second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power (dBm)
+     - tt first burst (ms)
+     - tt period (ms)
+     - ss_hot first burst (ms)
+     - ss_hot period (ms)
+     - ff_hot first burst (ms)
+     - ff_hot period (ms)
+   * - -14
+     - 446.7
+     - 309.9
+     - none
+     - none
+     - none
+     - none
+   * - -13
+     - 269.4
+     - 172.5
+     - none
+     - none
+     - 576.6
+     - 307.5
+   * - -12
+     - 204.6
+     - 128.4
+     - 388
+     - 278.2
+     - 369
+     - 193.9
+   * - -11
+     - 166.5
+     - 105.5
+     - 261.4
+     - 188
+     - 270.6
+     - 132.9
+   * - -10
+     - 140.9
+     - 91.62
+     - 212.2
+     - 149.9
+     - 199.9
+     - 105.8
+   * - -9
+     - 116.5
+     - 80.16
+     - 173.6
+     - 123.7
+     - 150.7
+     - 93.12
+   * - -8
+     - 99.89
+     - 73.68
+     - 148.5
+     - 108
+     - 127.1
+     - 81.74
+   * - -7
+     - 87.78
+     - 70.23
+     - 130.9
+     - 97.61
+     - 110.6
+     - 74.09
+   * - -6
+     - 77.98
+     - 68.88
+     - 117
+     - 91.03
+     - 96.39
+     - 67.91
+   * - -5
+     - 72.45
+     - 70.37
+     - 107.2
+     - 86.59
+     - 84.99
+     - 64.19
+
+From a storage at 2.9 V at -14 dBm the storage ended at 2.912 V after 5 ms at tt, and fell to 2.889 V at
+ss_hot. At ff_hot it ended at 2.905 V. At ff_hot and -14 dBm the model gives no closing within a second from
+an empty storage, which had reached 2.58 V by then.
+
+At ss_hot the model sees no burst at -14 and -13 dBm: its reservoir does not reach LDU1's on-level, while
+the transistors' sensitivity search finds the reservoir rising from 1.2 V down to -18.25 dBm at that
+corner. The core's table comes from an up and down VRECT sweep, which reads low near the on-level at low
+power (at tt and -14 dBm, 6.5 uA against 8.2 uA from a held VRECT at 1.4 V), so the model's low-power
+figures are pessimistic by an amount that was not measured at ss_hot. This is open.
+
+At ss_cold the model bench stops in its pump deck (see the model entries of the design failures), so
+this corner has no model runs.

@@ -304,8 +304,12 @@ def build(root, out):
             view = "extracted rect_core, other blocks schematic"
         else:
             view = "schematic"
+        # The view has its own column, and signoff's "not measured" means a sample gave no value.
+        status = entry["Status"].replace(" on the schematic", "")
+        if status == "not measured":
+            status = "missed, some samples gave no value"
         add(f"| {entry['Row']} | {entry['Limit']} | {entry['Worst']} | {entry['Unit']} | {entry['Where']} "
-            f"| {entry['Status']} | {view} |")
+            f"| {status} | {view} |")
     add("")
     add("## Levels over the corners")
     add("")
@@ -349,7 +353,9 @@ def build(root, out):
     add("")
     add(f"From `make model` at commit {model_commit}, with the 100 nF storage, each corner's tables from that "
         "corner's block simulations. The first burst is counted from an empty storage with the field switched "
-        "on at time zero, and the period is the time between the first two closings.")
+        "on at time zero, and the period is the time between the first two closings. The core's tables come "
+        "from an up and down VRECT sweep, which reads low near the on-level at low power, so the figures at "
+        "-14 and -13 dBm are pessimistic by an amount that was not measured at every corner.")
     add("")
     add("| Corner | Power (dBm) | First burst (ms) | Burst period (ms) |")
     add("|---|---|---|---|")
@@ -378,7 +384,7 @@ def build(root, out):
     add("| Block | Area (um2) | Source |")
     add("|---|---|---|")
     add(f"| rect_core | {core_area:.0f} | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at "
-        f"commit {run}) |")
+        f"commit {run} |")
     add(f"| all other blocks | {other_area:.0f} | estimate: the sum of their devices' own areas from the "
         "schematics, with no wiring or spacing |")
     add("")
