@@ -90,10 +90,13 @@ first_burst:
 	$(PYTHON) -m harvest.plot build/first_burst/tt/spec/first_burst/tt/first_burst.txt build/first_burst_tt.png
 
 # Model records: each corner's tables from the model bench, then the long model runs, into build/model
+# A corner that fails leaves its reason in build/model/CORNER/failed.txt, and make model then fails.
 model: layout
 	$(PYTHON) -m pytest -q tests/test_model.py
-	$(PYTHON) -m harvest.model_records
-	@git describe --always --dirty > build/model/commit 2>/dev/null || echo unknown > build/model/commit
+	@mkdir -p build/model
+	@status=0; $(PYTHON) -m harvest.model_records || status=$$?; \
+	  git describe --always --dirty > build/model/commit 2>/dev/null || echo unknown > build/model/commit; \
+	  exit $$status
 
 # The datasheet reads the last sign-off run, the PCE sweep and the model records, and makes any that is
 # missing first.
@@ -105,8 +108,9 @@ build/records/pce_sweep/commit: | layout
 	$(RECORDS) pce_sweep --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/pce_sweep
 	@git describe --always --dirty > $@ 2>/dev/null || echo unknown > $@
 
+# The datasheet reports a failed model corner with its reason.
 build/model/commit:
-	$(MAKE) model
+	$(MAKE) model || test -s build/model/commit
 
 datasheet: build/signoff.commit build/records/pce_sweep/commit build/model/commit
 	$(PYTHON) -m harvest.datasheet
