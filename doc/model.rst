@@ -143,7 +143,9 @@ Integration
 Between table points every current is linear in VRECT, so VRECT is stepped exactly along its exponential
 from one table point or LDU1 level to the next. VSTORE and VOUT are solved together with a linearly
 implicit Euler step, since the closed switch couples them far more tightly than any step. Such a step
-moves neither node by more than about 1 mV, unless it is already the shortest. Steps lie between 0.5 ns
+moves neither node by more than about 1 mV, unless it is already the shortest, and while the switch is
+closed the pair is limited as one node, because each node's own conductance says nothing about how far
+the two move together. Steps lie between 0.5 ns
 and 10 us, except that a step never crosses the end of a pending latency, so every edge lands on its due
 time. A change of the input power ends the step in progress.
 
@@ -151,7 +153,8 @@ With hand-made trial parameters at tt, the started scenario took 0.1 s of CPU. A
 storage from 0 V at -5 dBm, where the pump runs continuously, took 2.3 s and gave four bursts. At -14
 and -10 dBm those parameters make LDU1 cycle every 1.8 and 1.2 us while the storage is low, and 20 ms
 took 16 and 21 s. A run that cycles costs about twenty steps a cycle, so its CPU time follows the number
-of cycles.
+of cycles. With the tables of the model bench, one second of model time at -14 dBm from an empty 100 nF
+storage took 10 to 15 minutes of CPU at ff_hot in the model runs of the design records.
 
 Limits
 ------
