@@ -27,7 +27,7 @@ RFID Functionality" (doctoral thesis, Graz University of Technology, 2014), sect
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit 332c0d9 with an empty HOME
+The figures below come from one run of `.ci/run` in a fresh clone of commit 8cf664b with an empty HOME
 (the fresh-clone CI run), which ran `signoff run` on both configurations. The rectifier core and its
 clamp are simulated from the extracted layout in every bench that holds them, and every other block from
 its schematic. The model's figures come from the model bench of the same run. The verdicts were
@@ -53,9 +53,9 @@ SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures are all
 | No closure on storage ramps to 2.7 V in 1 us and 100 us (`ldu2_startup`) | 0 | 0 | all five | met |
 | Closing level rising on from 2.7 V | at most 3.25 V | 2.942 to 3.066 V | all five | met |
 | Time to first closure from the started state, transistors | recorded | 2.845 us | tt | recorded |
-| Time to first closure from the started state, model (`model`) | recorded | 3.008 us | tt | recorded |
-| Model against transistors (goal) | within 15% | 5.7% | tt | met |
-| Closing level in the model | 2.75 to 3.25 V | 3.079 V | tt | met |
+| Time to first closure from the started state, model (`model`) | recorded | 3.105 us | tt | recorded |
+| Model against transistors (goal) | within 15% | 9.2% | tt | met |
+| Closing level in the model | 2.75 to 3.25 V | 3.098 V | tt | met |
 
 The project's own rows, which the design review and the corner work added, are all in
 `signoff/gotjoule.toml`. Met at all five corners: the thin-oxide pump stress (1.778 to 1.826 V against
@@ -92,9 +92,9 @@ carries their latencies (the LDU1 reference's ready time, the comparator delays,
 LDU2's delays). The `model` bench (`python3 -m harvest.characterise -j 4`) builds every table at the
 corner from block simulations with the extracted core, writes them as `gotjoule_params.svh` into its run
 folder, compiles the model and `model/tb_gotjoule.sv` with Icarus, runs the self-checks and then the
-started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.008 us and 3.079 V,
-against 2.845 us and 3.081 V for the transistors (5.7%). Its simulations took 249 CPU seconds and
-133 s of wall time at four decks at once, against 821 s for `system` at tt. The planted ladder fault
+started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.105 us and 3.098 V,
+against 2.845 us and 3.081 V for the transistors (9.2%). Its simulations took 258 CPU seconds and
+146 s of wall time at four decks at once, against 810 s for `system` at tt. The planted ladder fault
 (the close comparator on the stop tap) moved the model's closing level to 3.327 V in a copy of commit
 ea105bd and was caught by model_close in the CI run.
 
@@ -124,22 +124,23 @@ an ngspice run, where eight runs share eight cores.
 
 | Bench | What it runs | Main figures | Run time at tt |
 |---|---|---|---|
-| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening, 32 points per RF period | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 13.7 min (16.8 min at ss_cold) |
-| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power from -22 to -14 dBm to 0.25 dB, seven probes of 1500 RF cycles | p_min_dbm | 15.3 min at ss_hot |
+| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening, 32 points per RF period | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 13.5 min (15.7 min at ss_cold) |
+| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power from -22 to -14 dBm to 0.25 dB, seven probes of 1500 RF cycles | p_min_dbm | 15.6 min at ss_hot |
 | `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 20 s |
-| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step, 32 points per RF period | v_rect_max, overshoot_mv, ripple_mv | 4.3 min |
+| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step, 32 points per RF period | v_rect_max, overshoot_mv, ripple_mv | 5.0 min |
 | `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 42 s |
-| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down; a mismatch sample ends once EN sets on the slow rise | v_on, v_off, fast and first-enable errors | 65 s |
-| `ldu1_startup` | VRECT ramps to 0.95 V in 1 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable, ready_us | 62 s |
-| `ldu1_ramp10` | VRECT ramps to 0.95 V in 10 us and holds | enables_10us | 8 s |
-| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us | closing, opening and stop levels of each, currents, ready | 14 s |
-| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 68 s |
-| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 7 s |
-| `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.2 min (249 CPU s) |
+| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down; a mismatch sample ends once EN sets on the slow rise | v_on, v_off, fast and first-enable errors | 91 s |
+| `ldu1_startup` | VRECT ramps to 0.95 V in 1 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable, ready_us | 58 s |
+| `ldu1_ramp10` | VRECT ramps to 0.95 V in 10 us and holds | enables_10us | 9 s |
+| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us | closing, opening and stop levels of each, currents, ready | 20 s |
+| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 57 s |
+| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 10 s |
+| `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.4 min (258 CPU s) |
 
-The fresh-clone CI run took 26.8 minutes of wall time on 8 cores (1606 s), against the 30 minutes it
-aims at. The whole-circuit runs started 7 to 8 minutes in, after the rows ahead of them, and the last
-ended at 24.8 minutes; the two planted faults of gotjoule then took 2 minutes. Every bench's time-out is
+The fresh-clone CI run took 25.9 minutes of wall time on 8 cores (1552 s), against the 30 minutes it
+aims at, and an earlier one of commit 332c0d9 took 26.8 minutes. The whole-circuit runs started 7.5 to
+8.5 minutes in, after the rows ahead of them, and the last ended at 24.1 minutes; the two planted faults
+of gotjoule then took 2 minutes. Every bench's time-out is
 at least four times its run time in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the
 rest 30). Three changes brought it down from 33.6 and 36.3 minutes: the whole-circuit and clamp benches
 step at 32 points per RF period, which at tt gave the same figures within 1.3 mV and 0.2% (design

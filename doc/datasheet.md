@@ -4,7 +4,7 @@
 
 gotjoule is an 868 MHz RF energy harvester front end on SKY130 for a batteryless MCU. A three-stage threshold-compensated rectifier charges a 20 pF on-chip reservoir. When the reservoir reaches LDU1's on-level, a VCO and a Dickson pump move its charge onto an off-chip storage capacitor, and when the storage reaches LDU2's closing level, the output switch hands the MCU a 3 V burst until the storage falls to the opening level.
 
-Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit 332c0d9 (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
+Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit 8cf664b (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
 
 ## Pins
 
@@ -28,7 +28,7 @@ Every figure here is untrimmed. Each names the run that made it and its view: th
 
 ## Specification rows
 
-From `signoff run signoff/gotjoule.toml` at commit 332c0d9. Worst is the figure furthest toward its limit over the corners or samples that the row names.
+From `signoff run signoff/gotjoule.toml` at commit 8cf664b. Worst is the figure furthest toward its limit over the corners or samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Status | View |
 |---|---|---|---|---|---|---|
@@ -53,8 +53,8 @@ From `signoff run signoff/gotjoule.toml` at commit 332c0d9. Worst is the figure 
 | Whole circuit at -10 dBm: LDU1 starts the pump, the switch closes into 10 uA and reopens as the storage falls | at least 1 | 1 |  | tt | met | extracted rect_core, other blocks schematic |
 | Whole circuit at -10 dBm, every corner | at least 1 | 0 |  | ss_hot | missed | extracted rect_core, other blocks schematic |
 | Time to first switch closure at -10 dBm from the started state, transistors | at least 0 | 2.8447 | us | tt | met | extracted rect_core, other blocks schematic |
-| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.008 | us | tt | met | model |
-| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.079 | V | tt | met | model |
+| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.1054 | us | tt | met | model |
+| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.0979 | V | tt | met | model |
 | Largest voltage across any thin-oxide pump device with the clock restarting at VRECT 1.75 V and VSTORE 3.3 V (our own bound for 1.8 V devices) | at most 1.95 | 1.8256 | V | ff_cold | met | schematic |
 | Switch closes on a quasi-static storage ramp from 0 to 3.4 V (start-up that works at DC) | at least 1 | 1 |  | tt | met | schematic |
 | Clock stop asserts on a quasi-static storage ramp from 0 to 3.4 V | at least 1 | 1 |  | tt | met | schematic |
@@ -140,7 +140,7 @@ The reservoir's level with the pump off, where the core's current meets the idle
 
 ## Whole circuit
 
-The `system` bench at tt in the sign-off run at commit 332c0d9: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
+The `system` bench at tt in the sign-off run at commit 8cf664b: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
 
 ![Burst at tt](datasheet/burst_tt.png)
 
@@ -198,7 +198,7 @@ At -14 dBm from a storage at 2.9 V (model, 100 nF):
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit 332c0d9 |
+| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit 8cf664b |
 | all other blocks | 36856 | estimate: the sum of their devices' own areas from the schematics, with no wiring or spacing |
 
 ![rect_core layout](rect_core_layout.png)
