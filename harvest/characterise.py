@@ -2,9 +2,9 @@
 
 import argparse
 import os
-import threading
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
@@ -213,11 +213,6 @@ def core_row(bench, power):
         with reading(f"core current at {power} dBm and VRECT {level} V"):
             row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
     return row
-
-
-def characterise_core(bench):
-    table = [core_row(bench, power) for power in CORE_POWERS]
-    return {"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT, "core_current": table}
 
 
 # reservoir

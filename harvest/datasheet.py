@@ -135,26 +135,15 @@ def reservoir_level(params, power_index):
     return grid[-1] if net[-1] > 0 else grid[0]
 
 
-def plot_pce(sweep, target):
+def plot_against_power(curves, ylabel, target, logarithmic=False):
+    """One line for each corner: curves maps a corner to its powers (dBm) and values."""
     figure, axis = plt.subplots(figsize=(5.5, 3.5))
-    for corner, values in sweep.items():
-        axis.plot(SWEEP_POWERS, values, marker="o", label=corner)
+    draw = axis.semilogy if logarithmic else axis.plot
+    for corner, (powers, values) in curves.items():
+        draw(powers, values, marker="o", label=corner)
     axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("PCE at VRECT 1.0 V (%)")
-    axis.grid(alpha=0.3)
-    axis.legend()
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
-
-
-def plot_reservoir(levels, target):
-    figure, axis = plt.subplots(figsize=(5.5, 3.5))
-    for corner, (powers, volts) in levels.items():
-        axis.plot(powers, volts, marker="o", label=corner)
-    axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("reservoir, pump off (V)")
-    axis.grid(alpha=0.3)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both" if logarithmic else "major")
     axis.legend()
     figure.tight_layout()
     figure.savefig(target, dpi=100)
@@ -176,21 +165,6 @@ def plot_levels(values, target):
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
         axis.tick_params(axis="x", labelrotation=30)
-    figure.tight_layout()
-    figure.savefig(target, dpi=100)
-    plt.close(figure)
-
-
-def plot_first_burst(records, target):
-    figure, axis = plt.subplots(figsize=(5.5, 3.5))
-    for corner, rows in records.items():
-        powers = [row["power_dbm"] for row in rows if row["t_first_burst_s"] > 0]
-        times = [row["t_first_burst_s"] * 1e3 for row in rows if row["t_first_burst_s"] > 0]
-        axis.semilogy(powers, times, marker="o", label=corner)
-    axis.set_xlabel("available power (dBm)")
-    axis.set_ylabel("empty storage to first burst (ms)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend()
     figure.tight_layout()
     figure.savefig(target, dpi=100)
     plt.close(figure)
@@ -237,14 +211,20 @@ def build(root, out):
 
     images = out / "datasheet"
     images.mkdir(parents=True, exist_ok=True)
-    plot_pce(sweep, images / "pce.png")
+    plot_against_power({corner: (SWEEP_POWERS, pces) for corner, pces in sweep.items()},
+                       "PCE at VRECT 1.0 V (%)", images / "pce.png")
     levels = {}
     for corner, params in model_params.items():
         powers = params["core_power_dbm"]
         levels[corner] = (powers, [reservoir_level(params, k) for k in range(len(powers))])
-    plot_reservoir(levels, images / "reservoir.png")
+    plot_against_power(levels, "reservoir, pump off (V)", images / "reservoir.png")
     plot_levels(values, images / "levels.png")
-    plot_first_burst(model_sweep, images / "first_burst.png")
+    bursts = {}
+    for corner, records in model_sweep.items():
+        came = [record for record in records if record["t_first_burst_s"] > 0]
+        bursts[corner] = ([record["power_dbm"] for record in came],
+                          [record["t_first_burst_s"] * 1e3 for record in came])
+    plot_against_power(bursts, "empty storage to first burst (ms)", images / "first_burst.png", logarithmic=True)
     burst_trace = need(spec / "system/tt/system.txt")
     plot.main([str(burst_trace), str(images / "burst_tt.png")])
 
