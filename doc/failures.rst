@@ -626,7 +626,8 @@ Model
 -----
 
 Storage jumped while the switch was closed
-   With the tt tables, the model's self-checks failed at -5 dBm: after the switch closed, VSTORE held
+   With the tt tables of a model-bench run on the characterisation branch (``signoff sim``, extracted
+   core), the model's self-checks failed at -5 dBm: after the switch closed, VSTORE held
    for 6.4 us and then jumped from 2.80 to 3.89 V in one step, with STOP already high. Each of VSTORE
    and VOUT limited the step by its own current, and the closed switch's conductance (1/363 ohm) made
    either look as if no step could move it by more than 1 mV, so the step grew to its 10 us limit while

@@ -138,7 +138,8 @@ an ngspice run, where eight runs share eight cores.
 | `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.4 min (258 CPU s) |
 
 The fresh-clone CI run took 25.9 minutes of wall time on 8 cores (1552 s), against the 30 minutes it
-aims at, and an earlier one of commit 332c0d9 took 26.8 minutes. The whole-circuit runs started 7.5 to
+aims at, an earlier one of commit 332c0d9 took 26.8 minutes, and one of commit 58ada77, after a
+refactoring of the model bench and the datasheet script, took 26.5 minutes with the same figures. The whole-circuit runs started 7.5 to
 8.5 minutes in, after the rows ahead of them, and the last ended at 24.1 minutes; the two planted faults
 of gotjoule then took 2 minutes. Every bench's time-out is
 at least four times its run time in that run (`system` and `sensitivity` 120 minutes, `clamp` 40, the
