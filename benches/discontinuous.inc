@@ -16,8 +16,9 @@ cmcu VOUT 0 1p
 .control
 set num_threads=1
 save VRECT VSTORE xchip.EN xchip.xcore.D1 xchip.xcore.D2
+* 32 points per RF period, as in the whole-circuit bench
 option klu
-tran 28p 12u 0 28p
+tran 36p 12u 0 36p
 
 * EN cycles: the first four rises and three falls (a missing one is a failed measure in the log),
 * and VRECT's lowest value while EN is high

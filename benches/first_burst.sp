@@ -18,10 +18,11 @@ cmcu VOUT 0 1p
 .control
 set num_threads=1
 save VRECT VSTORE VOUT xchip.EN xchip.SWN xchip.STOP
-* The step stays at 1/40 of the RF period, and the output is interpolated onto a 10 ns grid, which keeps
-* 30 us of the whole circuit to a few thousand points.
+* The step is 32 points per RF period, as in the whole-circuit bench, and the output is interpolated onto
+* a 10 ns grid, which keeps 30 us of the whole circuit to a few thousand points.
 option interp
-tran 10n 30u 0 28p uic
+option klu
+tran 10n 30u 0 36p uic
 
 * state flags, one sample each
 let enabled = (v(xchip.EN) gt 0.5*v(VRECT)) and (v(VRECT) gt 0.5)
