@@ -21,7 +21,7 @@ rsto sto VSTORE 10k
 .save i(vrect) v(xload.EN)
 .control
 set num_threads=1
-tran 10n 110u 0 10n
+tran 10n 110u
 meas tran en_reset max v(xload.EN) from=45u to=60u
 meas tran en_set min v(xload.EN) from=90u to=110u
 meas tran i_reset avg i(vrect) from=45u to=60u

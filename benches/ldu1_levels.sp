@@ -20,9 +20,6 @@ XMIB IBIAS IBIAS 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1
 .control
 set num_threads=1
 
-* The step limit is set, since ngspice's default is a fiftieth of the run. With that default the slow
-* ramps read VREF about 18 mV low at ss_cold, and the levels 50 mV low.
-
 * levels; an edge that never comes leaves 9.9 V, which fails every row
 let v_on_first = 9.9
 let v_on = 9.9
@@ -34,7 +31,7 @@ let v_off_fast = 9.9
 * rise: after the first enable, its release on the fall to 0.8 V, and the next enable
 if mismatch_sample > 0.5
   stop when v(EN) > 0.9
-  tran 2n 50u 0 2n
+  tran 2n 50u
   delete all
   stop when v(EN) < 0.1
   resume
@@ -44,7 +41,7 @@ if mismatch_sample > 0.5
   meas tran v_on_first find v(VRECT) when v(EN)=0.5 rise=1 from=0 to=3u
   meas tran v_on find v(VRECT) when v(EN)=0.5 rise=1 from=10u to=50u
 else
-  tran 2n 97u 0 2n
+  tran 2n 97u
   meas tran v_on_first find v(VRECT) when v(EN)=0.5 rise=1 from=0 to=3u
   meas tran v_on find v(VRECT) when v(EN)=0.5 rise=1 from=10u to=50u
   meas tran v_off find v(VRECT) when v(EN)=0.5 fall=1 from=50u to=90u

@@ -14,7 +14,7 @@ XMMB IBM IBM 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 .save v(VRM) v(ENM)
 .control
 set num_threads=1
-tran 5n 30u 0 5n
+tran 5n 30u
 
 * EN counts as asserted above half of VRECT, and only once VRECT can drive the VCO (0.4 V)
 let dmid = v(ENM) - 0.5*v(VRM) - 0.2

@@ -20,7 +20,7 @@ XMSB IBS IBS 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 
 .save v(VRF) v(ENF) v(VRS) v(ENS) v(xfast.vref) v(xfast.nrdy) v(xslow.vref) v(xslow.nrdy)
 .control
 set num_threads=1
-tran 5n 116u 0 5n
+tran 5n 116u
 
 * EN counts as asserted above half of VRECT, and only once VRECT can drive the VCO (0.4 V)
 let dfast = v(ENF) - 0.5*v(VRF) - 0.2

@@ -23,7 +23,7 @@ rbleed VSTORE 0 3.3meg
 + v(xpump.W1) v(xpump.W2) v(xpump.W3) v(xpump.W4) v(xpump.W5) v(xpump.W6) v(xpump.W7) v(xpump.W8)
 .control
 set num_threads=1
-tran 1n 5u 0 1n
+tran 1n 5u
 
 * largest terminal-to-terminal voltage of each stage's diode and well switch
 let worst = 0

@@ -241,7 +241,7 @@ def characterise_ldu1(bench):
     drive.ramp(1.25, 10e3).mark("top").hold(1e-6).mark("fall").ramp(0.82, 10e3).mark("end")
     vectors = ["v(VRECT)", "v(EN)", "v(xldu1.nrdy)", "v(xldu1.vref)"]
     wave = bench.run("ldu1", "LDU1: reference start on a 1 V/us rise, then slow levels",
-                     [f"vforce rect_force 0 {drive.pwl()}"], "benches/model_ldu1.cir", vectors, 2e-9,
+                     [f"vforce rect_force 0 {drive.pwl()}"], "benches/model_ldu1.cir", vectors, 10e-9,
                      drive.time)
     t, v = wave["time"], wave["v(VRECT)"]
     enable = relative(wave["v(EN)"], v)

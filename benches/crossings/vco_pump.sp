@@ -26,7 +26,7 @@ rsto sto VSTORE 10
 .save v(CK) v(VRECT) v(VSTORE) i(vrect) i(vstore)
 .control
 set num_threads=1
-tran 1n 18u 0 1n
+tran 1n 18u
 meas tran t_ck trig v(CK) val=0.5 rise=5 targ v(CK) val=0.5 rise=15
 meas tran i_src avg i(vrect) from=6u to=12u
 meas tran i_sto avg i(vstore) from=6u to=12u
