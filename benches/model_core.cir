@@ -1,9 +1,9 @@
-* rect_core from the RF source, VRECT forced through 100 ohm up a slow ramp and back down by the deck's vforce
+* rect_core from the RF source, VRECT forced through 10 ohm up a staircase by the deck's vforce
 .include benches/rf_source.inc
 .include benches/matching.inc
 
 xsource RFIN 0 rf_source p_dbm={p_dbm}
 xcore RFIN VRECT 0 rect_core
 
-rforce force sense 100
+rforce force sense 10
 vmeter VRECT sense 0

@@ -201,6 +201,20 @@ Fast levels with the bandgap reference (open)
    three, and the 11 nA comparator bias diodes slowed the on path to about 110 ns. Arming the tails at
    3.5 x instead of 2 x brought the on path to 82 ns but LDU1 alone to 346 nA at 1.1 V, which leaves
    no room in the 400 nW idle budget.
+   The lvt EN driver of the next entry was tried for these rows too. It took 9 mV off the worst ``off_fast_error``
+   (0.141 V at ss_cold), since EN now falls as soon as the latch resets, and it left ``on_fast_error``
+   at 0.171 to 0.184 V, because the on path's delay lies in the comparator and not in the driver.
+
+EN held on a fast fall at ss_cold
+   In the model bench's pump deck at ss_cold, with the VCO and pump running and VRECT falling at 0.3 V/us
+   from 0.89 V to 0.6 V, the off comparator reset the latch near 0.71 V, but EN stayed at the latch's
+   local rail and only followed it down (0.635 V with VRECT at 0.6 V). The rail lags VRECT by its 0.1 us
+   RC, and the EN driver pair (XMD1 and XMD4) were regular-threshold devices, which cannot switch EN
+   with 0.7 V across them at 0 C. Both are now lvt, XMD1 at the lvt pfet's least length of 0.35 um. In
+   a copy of the same deck EN then fell at 0.70 V. ``ldu1_levels`` (``signoff sim``, five corners,
+   schematic) moved the slow levels by at most 1.3 mV, and ``off_fast_error`` went from 0.150 to 0.141 V
+   at ss_cold, 0.109 to 0.100 V at ss_hot, 0.118 to 0.108 V at tt, 0.117 to 0.109 V at ff_cold and 0.086
+   to 0.084 V at ff_hot. ``idle`` at tt stayed at 352.9 nW and ``ldu1_startup`` changed by under 10 ns.
 
 On-level mismatch (open)
    Three designs were run with 12 mismatch seeds at tt on the slow ramp (schematic, the same ``.option
@@ -635,9 +649,35 @@ Storage jumped while the switch was closed
    storage's and the load's capacitance, and the clock-stop and opening levels are approached at the
    pair's slope. The checks then passed, and the started run gave 3.034 us and 3.083 V as before.
 
-Model bench at ss_cold (open)
-   The model bench's pump deck stops at ss_cold: with the VCO and pump running from a VRECT source that
-   falls at 0.3 V/us, EN did not fall even at 0.6 V, against a slow off-level of 0.850 V (one trial run
-   of ``signoff sim signoff/gotjoule.toml model --corner ss_cold``). LDU1's own bench, without the VCO's
-   bias load, releases at the fast fall at ss_cold. The cause was not found in the time given, so the
-   model has no ss_cold tables and ``make model`` reports that corner as failed.
+Model bench at ss_cold
+   The model bench's pump deck stopped at ss_cold: with the VCO and pump running and VRECT falling at
+   0.3 V/us, EN did not fall even at 0.6 V. The cause was LDU1's EN driver, described under "EN held on
+   a fast fall at ss_cold" in the LDU1 entries. With the lvt driver EN fell, but the deck then found
+   fewer than two clock edges in the 0.65 us window of its lowest row (0.89 V, 0.04 V above the
+   off-level), where the clock ran at about 0.9 MHz against 5 MHz at 1.1 V. The lowest row now sits
+   0.06 V above the off-level and holds each storage column for 3 us. The bench then ran at ss_cold
+   (``signoff sim signoff/gotjoule.toml model --corner ss_cold``): closure at 4.906 us and 3.181 V.
+
+Core table read on a ramp
+   The core's table came from one VRECT sweep up and down at 0.78 V/us for each power, averaged over
+   the two crossings of each level so that the charging of the core's capacitance would cancel. It did
+   not cancel, since the stage nodes lag the sweep differently on the two sides. At ss_cold and -14 dBm
+   the sweep read -1.5 uA at 1.1 V, where VRECT held at 1.1 V for 8 us gave 6.9 uA (trial decks made
+   from the bench's own netlist). At ss_hot the model's reservoir therefore settled at 1.05 V at
+   -14 dBm with the pump off, under the on-level, while the transistors' sensitivity search finds
+   -18.25 dBm there. The table now comes from a staircase that holds each level for 0.45 us and reads
+   the last 24 RF periods of it. A trial staircase at ss_cold read 6.80 uA at 1.1 V and -14 dBm after
+   0.6 us, and within 3% of that after 0.4 us. At -18 dBm the 8 us hold was still rising at its end
+   (0.34 uA), so the table is less certain there. VRECT is forced through 10 ohm instead of 100 ohm,
+   so the clamp's 260 uA at 1.8 V moves the held level by under 3 mV. To keep the bench's CPU time
+   within a third of the system bench's, the -22 dBm row of the core table and the 2.8 V column of the
+   pump table were dropped.
+
+Slow rise stepped past a late reference
+   With the staircase table at ss_hot, the self-check of a slow rise failed: the reference was not
+   ready when VRECT crossed the on-level. The check held the field 0.1 dB under the model's own
+   sensitivity and then stepped to the least tabulated power that lifts VRECT (-14 dBm). The core's
+   current is nearly flat in VRECT from 0.8 to 1.5 V, so just under the sensitivity VRECT settles well
+   below the on-level, and the step then crossed it sooner than the 1.8 us ready time at ss_hot. The
+   check now rises to 0.5 dB above the sensitivity where that lies inside the table, which is the slow
+   rise it is meant to show.

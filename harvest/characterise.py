@@ -10,7 +10,7 @@ from contextlib import contextmanager
 from pathlib import Path
 
 from . import params, rf
-from .measure import (MeasurementError, crossing, crossings, delay, mean, read_vectors, settle_time, updown_mean,
+from .measure import (MeasurementError, crossing, crossings, delay, mean, read_vectors, settle_time, held_mean,
                       value_at)
 
 COMMAND = "python3 -m harvest.characterise"
@@ -23,16 +23,19 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-CORE_POWERS = [-22.0, -18.0, -14.0, -10.0, -7.0, -5.0]
-CORE_VRECT = [round(0.1 * k, 1) for k in range(19)]
-CORE_RAMP = 2.5e-6
-CORE_CLAMP_FROM = 1.55
+CORE_POWERS = [-18.0, -14.0, -10.0, -7.0, -5.0]
+CORE_VRECT = [0.0, 0.5, 0.9, 1.0, 1.1, 1.2, 1.3, 1.45, 1.6, 1.8]
+CORE_HOLD = 0.45e-6
+CORE_EDGE = 20e-9
 CORE_PERIODS = 24
 
 PUMP_HIGH_RECT = [1.1, 1.3, 1.5, 1.75]
-PUMP_VSTORE = [0.0, 1.2, 2.2, 2.8, 3.2, 3.6]
+PUMP_VSTORE = [0.0, 1.2, 2.2, 3.2, 3.6]
 PUMP_SETTLE = 0.35e-6
 PUMP_HOLD = 1.0e-6
+# Near the off-level the clock runs at about 1 MHz at ss_cold, so the lowest row holds each column longer.
+PUMP_LOW_MARGIN = 0.06
+PUMP_LOW_HOLD = 3.0e-6
 
 IDLE_POINTS = 10
 IDLE_HOLD = 4e-6
@@ -182,36 +185,32 @@ def whole_period_mean(times, values, edges, start, stop):
 
 # core
 def core_drive():
-    """VRECT up and down below the clamp, then up and down through the clamp.
+    """VRECT up a staircase, a held step for each column of the table, and the window read on each.
 
-    The clamp's loop takes microseconds to recover once it has been driven hard, and its current
-    then spoils the falling sweep below it, so the two regions get separate excursions.
+    A ramp reads the core's current with the charging of its stage nodes in it, which at -14 dBm was
+    larger than the current itself, so each level is held until the stage nodes have settled. The
+    staircase only rises, since the clamp's loop takes microseconds to recover once driven hard.
     """
-    low, split, high = -0.05, CORE_CLAMP_FROM, 1.9
-    rate = (high - low) / CORE_RAMP
-    drive = Waveform(low).hold(0.2e-6).mark("up").ramp(split, rate).mark("top").hold(20e-9)
-    drive.mark("down").ramp(low, rate).mark("end").ramp(split - 0.05, 4 * rate).hold(20e-9)
-    drive.mark("clamp_up").ramp(high, rate).mark("clamp_top").hold(20e-9)
-    drive.mark("clamp_down").ramp(split - 0.05, rate).mark("clamp_end")
-    return drive
+    drive = Waveform(-0.05).hold(0.2e-6)
+    windows = []
+    for level in CORE_VRECT:
+        drive.step(level, CORE_EDGE).hold(CORE_HOLD)
+        windows.append(drive.time)
+    return drive, windows
 
 
 def core_row(bench, power):
-    drive = core_drive()
-    m = drive.marks
+    drive, windows = core_drive()
     name = f"core_{power:+.0f}dbm".replace("+", "p").replace("-", "m")
     step = rf.PERIOD / rf.STEPS_PER_PERIOD
-    wave = bench.run(name, f"core at {power} dBm, VRECT up and down",
+    wave = bench.run(name, f"core at {power} dBm, VRECT up a staircase",
                      [f".param p_dbm={power}", f"vforce force 0 {drive.pwl()}"], "benches/model_core.cir",
                      ["v(VRECT)", "i(vmeter)"], step, drive.time, klu=True)
     t, v, i = wave["time"], wave["v(VRECT)"], wave["i(vmeter)"]
     row = []
-    for level in CORE_VRECT:
-        prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
-        rising = (m[prefix + "up"], m[prefix + "top"])
-        falling = (m[prefix + "down"], m[prefix + "end"])
+    for level, stop in zip(CORE_VRECT, windows):
         with reading(f"core current at {power} dBm and VRECT {level} V"):
-            row.append(updown_mean(t, i, v, level, rising, falling, rf.PERIOD, CORE_PERIODS))
+            row.append(held_mean(t, i, v, level, stop, rf.PERIOD, CORE_PERIODS))
     return row
 
 
@@ -286,7 +285,7 @@ def characterise_idle(bench, v_on):
 
 # first half, pump running
 def characterise_pump(bench, v_on, v_off):
-    low = round(v_off + 0.04, 2)
+    low = round(v_off + PUMP_LOW_MARGIN, 2)
     if low >= PUMP_HIGH_RECT[0]:
         raise MeasurementError(f"LDU1 off-level {v_off:.3f} V leaves no pump row below {PUMP_HIGH_RECT[0]} V")
     rows = [low, *PUMP_HIGH_RECT]
@@ -300,10 +299,11 @@ def characterise_pump(bench, v_on, v_off):
     for row in reversed(rows):
         rect.ramp(row, 1e6).hold(0.1e-6)
         store.until(rect.time)
+        hold = PUMP_LOW_HOLD if row == low else PUMP_HOLD
         for column in reversed(PUMP_VSTORE):
             store.step(column).hold(PUMP_SETTLE)
             start = store.time
-            store.hold(PUMP_HOLD - PUMP_SETTLE)
+            store.hold(hold - PUMP_SETTLE)
             windows[(row, column)] = (start, store.time)
         stop.until(store.time).step(3.3)
         store.until(stop.time).step(PUMP_VSTORE[-1])

@@ -333,9 +333,10 @@ def build(root, out):
     add("")
     add(f"From `make model` at commit {model_commit}, with the 100 nF storage, each corner's tables from that "
         "corner's block simulations. The first burst is counted from an empty storage with the field switched "
-        "on at time zero, and the period is the time between the first two closings. The core's tables come "
-        "from an up and down VRECT sweep, which reads low near the on-level at low power, so the figures at "
-        "-14 and -13 dBm are pessimistic by an amount that was not measured at every corner.")
+        "on at time zero, and the period is the time between the first two closings. The core's table comes "
+        "from a VRECT staircase with each level held 0.45 us. At ss_cold and -14 dBm that read within 2% of "
+        "a level held for 8 us, but at -18 dBm the core's stage nodes were still settling after 8 us, so the "
+        "model's figures below -14 dBm are less certain.")
     add("")
     add("| Corner | Power (dBm) | First burst (ms) | Burst period (ms) |")
     add("|---|---|---|---|")

@@ -147,15 +147,15 @@ def delay(times, cause, cause_level, cause_edge, effect, effect_level, effect_ed
     return t_effect - t_cause
 
 
-def updown_mean(times, values, sweep, level, rising, falling, period, periods):
-    """Mean of a waveform where a sweep passes level on its way up and on its way down, averaged.
+def held_mean(times, values, sweep, level, stop, period, periods, tolerance=0.01):
+    """Mean over the whole periods that end at stop, where the sweep is held at level.
 
-    Each side is a mean over whole periods centred on the crossing, which is looked for within the
-    rising or falling (start, stop) window. A term that follows the slope (C dV/dt into the device's
-    own capacitance) has opposite signs on the two sides and drops out.
+    A window in which the sweep strays more than tolerance from level is an error, since the mean
+    would then belong to another point of the table.
     """
-    t_up = crossing(times, sweep, level, "rise", *rising)
-    t_down = crossing(times, sweep, level, "fall", *falling)
-    up = period_mean(times, values, t_up, period, periods)
-    down = period_mean(times, values, t_down, period, periods)
-    return 0.5 * (up + down)
+    centre = stop - 0.5 * periods * period
+    start = stop - periods * period
+    for t in (start, centre, stop):
+        if abs(value_at(times, sweep, t) - level) > tolerance:
+            raise MeasurementError(f"the sweep is not held at {level} V from {start:.6g} to {stop:.6g} s")
+    return period_mean(times, values, centre, period, periods)

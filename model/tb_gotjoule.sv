@@ -11,6 +11,7 @@ module tb_gotjoule;
   localparam real FIGURES_LIMIT = 20e6;
   localparam real CHECK_LIMIT = 20e6;
   localparam real SLOW_STEP_DB = 0.1;
+  localparam real SLOW_RISE_DB = 0.5;
   localparam real SLOW_HOLD = 200e3;
   localparam real BELOW_RUN = 20e6;
   localparam real SAMPLE_PERIOD = 1e3;
@@ -298,11 +299,16 @@ module tb_gotjoule;
   endtask
 
   // Slow rise: EN at the on-level with the reference long ready, then at the off-level without a field.
-  // The field first holds VRECT just under the on-level until the reference is ready, since at a corner
-  // with a late reference even a power near the sensitivity crosses the on-level before it.
-  task check_slow(input real sensitivity, input real power);
+  // The field first holds VRECT under the on-level, then rises to just above the sensitivity where that
+  // lies inside the table. Where the core's current is flat in VRECT, the power just under the
+  // sensitivity leaves VRECT well below the on-level, and a step to the lifting row would cross it
+  // before a late reference is ready.
+  task check_slow(input real sensitivity, input real lifting);
     bit level_path;
-    real t_edge;
+    real t_edge, power;
+    power = lifting;
+    if (sensitivity + SLOW_RISE_DB >= core_power_dbm[0] && sensitivity + SLOW_RISE_DB < lifting)
+      power = sensitivity + SLOW_RISE_DB;
     slow_power = sensitivity - SLOW_STEP_DB;
     #(SLOW_HOLD);
     if (slow.enable !== 1'b0) fail($sformatf("slow: EN rose below the sensitivity, at %.2f dBm", slow_power));

@@ -5,10 +5,10 @@ from pathlib import Path
 import pytest
 
 from harvest import params, rf
-from harvest.characterise import (CORE_CLAMP_FROM, CORE_PERIODS, CORE_VRECT, Waveform, core_drive, figures,
+from harvest.characterise import (CORE_PERIODS, CORE_VRECT, Waveform, core_drive, figures,
                                   ready_time, whole_period_mean)
 from harvest.measure import (MeasurementError, crossing, crossings, delay, mean, period_mean, read_vectors,
-                             settle_time, updown_mean, value_at)
+                             held_mean, settle_time, value_at)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -58,56 +58,58 @@ def test_period_mean_of_a_sine_on_a_dc_part():
     assert abs(mean(times, values, 10 * period, 11.5 * period) - 3e-6) > 1e-6
 
 
-def triangle(rate, top):
-    turn = top / rate
-    return lambda t: rate * t if t < turn else top - rate * (t - turn)
+def staircase(levels, hold):
+    return lambda t: levels[min(int(t / hold), len(levels) - 1)]
 
 
-def test_updown_mean_removes_c_dv_dt():
-    period, capacitance, rate = rf.PERIOD, 2e-12, 1e6
-    sweep = triangle(rate, 1.0)
+def test_held_mean_reads_each_step():
+    period, hold = rf.PERIOD, 100 * rf.PERIOD
+    levels = [0.2, 1.1, 0.6]
+    sweep = staircase(levels, hold)
 
     def device(v):
-        return 5e-6 - 4e-6 * v
+        return 5e-6 - 8e-6 * v
 
     def current(t):
-        slope = rate if t < 1e-6 else -rate
-        return device(sweep(t)) - capacitance * slope + 10e-6 * math.sin(2 * math.pi * t / period)
+        return device(sweep(t)) + 10e-6 * math.sin(2 * math.pi * t / period)
 
-    times, values = sampled(current, 2e-6, 2 * 868 * 41 + 1)
-    levels = [sweep(t) for t in times]
-    rising, falling = (0.0, 1e-6), (1e-6, 2e-6)
-    for level in (0.2, 0.5, 0.8):
-        found = updown_mean(times, values, levels, level, rising, falling, period, 24)
+    times, values = sampled(current, 3 * hold, 3 * 100 * 37 + 1)
+    levels_sampled = [sweep(t) for t in times]
+    for k, level in enumerate(levels):
+        found = held_mean(times, values, levels_sampled, level, (k + 0.99) * hold, period, 24)
+        # 3.4 uA, -3.8 uA and 0.2 uA: a factor of 2 or a swapped sign is far outside
         assert found == pytest.approx(device(level), abs=2e-9)
-        # the rising side alone is off by the whole C dV/dt
-        t_up = crossing(times, levels, level, "rise", *rising)
-        assert period_mean(times, values, t_up, period, 24) == pytest.approx(device(level) - 2e-6, abs=2e-9)
 
 
-def test_updown_mean_needs_both_sides():
-    times, values = sampled(triangle(1e6, 1.0), 2e-6)
+def test_held_mean_needs_the_sweep_at_its_level():
+    period, hold = rf.PERIOD, 100 * rf.PERIOD
+    sweep = staircase([0.2, 1.1], hold)
+    times = [2 * hold * k / 4000 for k in range(4001)]
+    levels = [sweep(t) for t in times]
+    values = [1e-6] * len(times)
+    # the window of the second step read as the first one
     with pytest.raises(MeasurementError):
-        updown_mean(times, values, values, 0.5, (0.0, 1e-6), (0.0, 1e-6), rf.PERIOD, 4)
+        held_mean(times, values, levels, 0.2, 1.99 * hold, period, 24)
+    # a window that straddles the step
     with pytest.raises(MeasurementError):
-        updown_mean(times, values, values, 1.2, (0.0, 1e-6), (1e-6, 2e-6), rf.PERIOD, 4)
+        held_mean(times, values, levels, 1.1, hold + 10 * period, period, 24)
+    # a window past the end of the waveform
+    with pytest.raises(MeasurementError):
+        held_mean(times, values, levels, 1.1, 3 * hold, period, 24)
+    with pytest.raises(MeasurementError):
+        held_mean([], [], [], 1.1, hold, period, 24)
 
 
-def test_core_drive_passes_each_level_at_equal_slopes():
-    drive = core_drive()
-    m = drive.marks
+def test_core_drive_holds_each_level_over_its_window():
+    drive, windows = core_drive()
     times = [t for t, _ in drive.points]
     levels = [v for _, v in drive.points]
-    for level in CORE_VRECT:
-        prefix = "clamp_" if level >= CORE_CLAMP_FROM else ""
-        t_up = crossing(times, levels, level, "rise", m[prefix + "up"], m[prefix + "top"])
-        t_down = crossing(times, levels, level, "fall", m[prefix + "down"], m[prefix + "end"])
-        # a whole averaging window either side, on straight ramps
-        half = 0.5 * CORE_PERIODS * rf.PERIOD
-        slope_up = (value_at(times, levels, t_up + half) - value_at(times, levels, t_up - half)) / (2 * half)
-        slope_down = (value_at(times, levels, t_down + half) - value_at(times, levels, t_down - half)) / (2 * half)
-        assert slope_up > 0
-        assert slope_down == pytest.approx(-slope_up, rel=1e-6)
+    assert len(windows) == len(CORE_VRECT)
+    assert windows == sorted(windows)
+    for level, stop in zip(CORE_VRECT, windows):
+        start = stop - CORE_PERIODS * rf.PERIOD
+        for t in (start, 0.5 * (start + stop), stop):
+            assert value_at(times, levels, t) == pytest.approx(level, abs=1e-12)
 
 
 def test_whole_period_mean_uses_clock_edges():
