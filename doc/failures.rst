@@ -441,6 +441,48 @@ LDU2 current (open)
    ff_hot in the first cut. The open state is above the 150 nA budget because the reference has four
    20 Mohm branches more than before and the comparators carry bleeds and a second-stage sink.
 
+   A trial deck of ``ldu2_levels`` with a meter in each block's supply split the current at tt into
+   53 nA for the reference, 32 nA for the ladder and 62, 24 and 48 nA for the close, open and stop
+   comparators while the switch is open. With the switch closed the boosted open comparator draws
+   480 of the 725 nA. At ff_hot the comparators draw about twice their tt current (130 nA for the
+   close comparator, 780 nA for the boosted open comparator), while the reference grows by only a
+   third. Their tails and sinks are 1 um long against the 8 um of the reference diode XN1, so their
+   ratio to it moves with the corner. The highest 1 us mean comes at the stop, where the latch drew
+   6.8 uA at ss_cold because UNDER falls on its starved pull-down and the unstarved STOP gate
+   conducts from rail to rail for about 0.5 us.
+
+   The attempts below were run with ``signoff sim signoff/gotjoule.toml ldu2_levels --samples 0`` at
+   all five corners (schematic) and compared with the unchanged circuits at the same corners.
+   ``ldu2_startup`` was run only for the fourth, and the whole-circuit bench for none. None is kept.
+
+   #. STOP and STOPB gates starved to 40 nA like UNDER. The highest 1 us mean fell to 1.31 to
+      2.66 uA at all five corners. STOP then fell over about 1 us, and at tt the fast opening was lost
+      and the second burst did not close (``v_close_second`` 9.99 V). Not kept, since those rows are
+      met without the change.
+   #. Stop input inverter unstarved, so UNDER follows OVER within ns. The highest 1 us mean read 4.58
+      to 7.02 uA, higher at tt (7.02 against 5.69 uA), and at tt the opening after the climb and the
+      second opening came at 1.598 and 1.597 V, below 1.6 V. Not kept.
+   #. Open comparator's boosted tail, sinks and bleed cut to a quarter (90 nA instead of 330 nA), and
+      the close comparator at its 10 nA idle tail while the switch is closed (EXTRA on SWN). The
+      closed current fell to 220 to 566 nA and the stopped current to 207 to 541 nA, still above
+      500 nA at ff_cold and ff_hot. The fast openings and the opening after the climb were lost at
+      four corners, the dip to 1.2 V read a closure at all five, and at ss_cold the rise from empty
+      closed at 0.83 V. Not kept.
+   #. Stop comparator at its 10 nA idle tail while the switch is open (EXTRA on BOOST). The open
+      current fell to 197, 130, 159, 289 and 327 nA at tt, ss_cold, ss_hot, ff_cold and ff_hot, still
+      above 150 nA at four corners. No row of ``ldu2_levels`` met before was lost at the corners, the
+      second opening came within 1.6 to 1.8 V at all five corners (1.641 V at ff_hot, 1.730 V at
+      ff_cold), and ``ldu2_startup`` read the same to 1 mV. In 12 mismatch samples at tt
+      (``--corner tt --samples 12``, same seeds as the unchanged circuits) one sample closed the switch
+      in the dip to 1.2 V, against none before, 5 samples had no stop by 3.6 V against 4, and 4 second
+      closings and 4 second openings fell outside their windows against 2 and 1. Not kept, because the
+      dip row over mismatch is met without it.
+
+   We have not tried a shorter reference diode or comparator bias devices as long as XN1, which would
+   make the comparator currents track the reference over the corners. The ladder and the reference
+   alone draw 108 nA at ff_hot, so the 150 nA row also needs fewer reference branches or a longer
+   ladder.
+
 Fast openings at the corners (open)
    At ss_cold the opening on a 1 V/us fall came only below 1.5 V (the bench reads 0) on the rise from
    empty, the fast cycle and the second burst, and the rise from empty closed at 3.36 V. At ff_hot the
@@ -516,6 +558,25 @@ Level spread over mismatch samples (open)
    mirrors run in weak inversion, where a few mV of threshold offset move a current by tens of percent.
    Four times the area (pfets 1/1 um, nfet mirrors at L 2 um) made the fast closing level 0.18 V
    later at tt and lost every fast opening at all five corners, so it is not kept.
+
+   Two more attempts were run through ``ldu2_levels`` with ``--samples 0`` at all five corners
+   (schematic). Neither looked good enough there for a mismatch run.
+
+   #. 5 Mohm of poly source degeneration on every unit pfet of the diode loads, the second stage and
+      the fast path (about 40 mV at 40 nA of tail), which should halve the effect of their threshold
+      offsets on the trip point. The slow stop rose by 18 to 36 mV and the closing after the climb by
+      68 to 82 mV, the fast closing came 0.10 to 0.12 V later (3.258 V at tt, 3.341 V at ss_hot), the
+      fast openings were lost at ss_cold and ss_hot, and the dip to 1.2 V read a closure at four
+      corners. Not kept.
+   #. Tail and second-stage sink mirrors (XT1, XT4, XM6, XM9) at L 2 um and twice the width, four
+      times the area at the same ratio. With the tails closer in length to XN1, the closed current at
+      ff_hot fell from 1184 to 1095 nA, but the open current at ss_cold rose from 149 to 156 nA, over
+      its row. The fast closing at ss_hot came at 3.251 V, the fast opening was lost at ss_hot and
+      came at 1.808 V at tt, the second burst at ss_hot did not close, and the rise from empty at
+      ss_cold gave no stop by 3.6 V. Not kept.
+
+   For comparison, 12 samples of the unchanged circuits at tt gave 3 closings outside 2.75 to 3.25 V,
+   6 stops below their own closing and 4 with no stop by 3.6 V.
 
 Clock stop only 0.15 V above the close
    With the stop tap at 0.3811 of the ladder the slow stop came at 3.114 V (ff_hot) to 3.201 V
