@@ -69,7 +69,7 @@ discontinuous: layout
 
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: layout
-	signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup ldu1_ramp10 ldu2_levels ldu2_startup
+	signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup ldu1_ramp10 ldu2_levels ldu2_startup -j 2
 
 # Drawn core. Magic stops a script at its first error, so the GDS exists only if the whole script ran.
 layout:

@@ -204,6 +204,15 @@ Fast levels with the bandgap reference (open)
    The lvt EN driver of the next entry was tried for these rows too. It took 9 mV off the worst ``off_fast_error``
    (0.141 V at ss_cold), since EN now falls as soon as the latch resets, and it left ``on_fast_error``
    at 0.171 to 0.184 V, because the on path's delay lies in the comparator and not in the driver.
+   A MIM capacitor from VREF to VSS was tried next, to hold VREF against the junction current on a fast
+   edge (``ldu1_levels`` and ``ldu1_startup`` at tt, ``signoff sim`` on a copy, schematic). With 0.2 pF
+   both fast errors met their rows (``on_fast_error`` 0.066 V, ``off_fast_error`` 0.051 V), but
+   ``ready_us`` rose from 1.18 to 4.08 us and the first 1 V/us rise from 0 V gave no enable within
+   the bench's window. With 60 fF ``on_fast_error`` was 0.104 V, ``off_fast_error`` 0.085 V and
+   ``first_on_error`` 0.323 V as before, and ``ready_us`` rose to 2.81 us. Neither is kept, because
+   each moves the miss from the fast levels to the reference's ready time (``ldu1_ready``, at most
+   1 us), which also delays the pump's start in the whole circuit, and the 60 fF version still misses
+   at tt.
 
 EN held on a fast fall at ss_cold
    In the model bench's pump deck at ss_cold, with the VCO and pump running and VRECT falling at 0.3 V/us

@@ -9,8 +9,9 @@ Crossings of the specification's ranges
 ---------------------------------------
 
 ``make crossings`` (``signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup
-ldu2_levels ldu2_startup -j 3``) at commit f50aef7. It runs each block's shortest bench at four
-crossings that the locked corners do not reach:
+ldu1_ramp10 ldu2_levels ldu2_startup -j 2``) at commit 79f8b69, which has the LDU1 latch before its
+EN driver became lvt. It runs each block's shortest bench at four crossings that the locked corners do
+not reach:
 
 .. list-table::
    :header-rows: 1
@@ -75,98 +76,110 @@ crossings that the locked corners do not reach:
      - 1.121
      - 1.136
    * - ``ldu1_levels.on_fast_error`` (ldu1_on_fast, at most 0.1 V)
-     - 0.179
-     - 0.167
-     - 0.235
-     - 0.130
+     - **0.181**
+     - **0.172**
+     - **0.240**
+     - **0.133**
    * - ``ldu1_levels.off_fast_error`` (ldu1_off_fast, at most 0.1 V)
-     - 0.151
-     - 0.083
-     - 0.158
-     - 0.053
+     - **0.150**
+     - 0.086
+     - **0.157**
+     - 0.056
    * - ``ldu1_levels.first_on_error`` (ldu1_first_enable, at most 0.1 V)
-     - 0.323
-     - 0.244
-     - 0.320
-     - 0.304
+     - **0.323**
+     - **0.310**
+     - **0.320**
+     - **0.304**
    * - ``ldu1_startup.enables_1us`` (startup_ramp_1us, 0)
      - 0
      - 0
      - **1**
      - 0
-   * - ``ldu1_startup.enables_10us`` (startup_ramp_10us, 0)
-     - **1**
-     - **1**
-     - **1**
-     - **1**
+   * - ``ldu1_ramp10.enables_10us`` (startup_ramp_10us, 0)
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``ldu1_startup.enables_100us`` (startup_ramp_100us, 0)
      - 0
      - 0
      - 0
      - 0
    * - ``ldu1_startup.v_enable`` (startup_enable, at most 1.2 V)
-     - 1.129
+     - 1.130
      - 1.127
-     - 1.129
-     - 1.138
+     - 1.130
+     - 1.139
    * - ``ldu1_startup.ready_us`` (ldu1_ready, at most 1 us)
-     - 1.15
-     - 1.82
-     - 3.47
-     - 1.41
+     - **1.15**
+     - 0.93
+     - **3.28**
+     - **1.47**
    * - ``ldu2_startup.v_close_static`` (ldu2_static_close_level, 2.75 to 3.25 V)
-     - 2.845
-     - 2.876
-     - 2.884
-     - 2.833
+     - 3.023
+     - 2.947
+     - 3.062
+     - 2.899
    * - ``ldu2_levels.v_close`` (2.75 to 3.25 V)
-     - 2.873
-     - 2.894
-     - 2.906
-     - 2.855
+     - 3.032
+     - 2.956
+     - 3.073
+     - 2.903
    * - ``ldu2_levels.v_close_fast`` (ldu2_fast_close, 2.75 to 3.25 V)
-     - 3.161
-     - 3.031
-     - 3.168
-     - 3.011
+     - **3.251**
+     - 3.041
+     - **3.271**
+     - 3.041
    * - ``ldu2_levels.v_close_zero`` (ldu2_zero_close, 2.75 to 3.25 V)
-     - **3.363**
-     - 2.943
-     - 3.044
-     - 3.075
+     - **3.432**
+     - 2.973
+     - 3.151
+     - 3.095
+   * - ``ldu2_levels.v_stop``
+     - 3.345
+     - 3.257
+     - 3.386
+     - 3.204
    * - ``ldu2_levels.v_open`` (ldu2_open, 1.6 to 1.8 V)
-     - 1.686
-     - 1.731
-     - 1.733
-     - 1.686
+     - 1.719
+     - 1.707
+     - 1.767
+     - 1.656
    * - ``ldu2_levels.v_open_fast`` (ldu2_fast_open, 1.6 to 1.8 V)
+     - 1.753
      - **none**
-     - 1.715
-     - 1.798
-     - 1.641
+     - 1.757
+     - **none**
    * - ``ldu2_levels.v_open_second`` (ldu2_second_open, 1.6 to 1.8 V)
+     - 1.681
      - **none**
-     - 1.710
-     - 1.748
-     - **1.509**
+     - 1.732
+     - 1.602
+   * - ``ldu2_levels.v_open_climb`` (ldu2_climb_open, 1.6 to 1.8 V)
+     - 1.697
+     - **1.522**
+     - 1.792
+     - **1.586**
    * - ``ldu2_levels.v_stop_second`` (ldu2_second_stop, at most 3.6 V)
-     - **none**
-     - 3.401
-     - **none**
-     - 3.375
+     - 3.426
+     - 3.242
+     - 3.503
+     - 3.206
    * - ``ldu2_levels.i_open_na`` (ldu2_current_open, at most 150 nA)
-     - 143
-     - **388**
-     - **188**
+     - 149
+     - **387**
+     - **195**
      - **299**
 
-Bold figures miss their rows. The rectifier, the VCO and pump and LDU1's slow levels hold at every
-crossing. LDU1's start-up misses twice: the 10 us ramp sets EN at every crossing (the start-up dip in
-the design failures), and at ss_cold_rc_low the 1 us ramp sets it as well, with the reference ready only
-after 3.5 us. LDU2 misses at ss_cold (no fast opening, no second burst, a closing level of 3.36 V when
-the storage rises from 0 V at 20 mV/us) and in its open-state current. The VCO draws 6.4 uA from VRECT with
-its clock stopped at fast and hot, which is leakage of its lvt drivers. These misses are listed in the
-open items.
+Bold figures miss their rows. The rectifier, the VCO and pump, LDU1's slow levels and LDU2's slow
+levels hold at every crossing, and the 10 us start-up ramp no longer sets EN at any of them. LDU1's
+fast levels, first enable and ready time miss as they do at the locked corners, and at ss_cold_rc_low
+the 1 us ramp sets EN, with the reference ready only after 3.3 us. LDU2 misses in its fast closing at
+the slow crossings (3.251 and 3.271 V), its closing from an empty storage at ss_cold (3.432 V), its fast
+and second-burst openings at ff_hot_low (none within the fall), its opening after the climb at the fast
+crossings (1.522 and 1.586 V) and its open-state current. The VCO draws 6.3 to 6.4 uA from VRECT with
+its clock stopped at fast and hot, which is leakage of its lvt drivers. These misses stand in the open
+items.
 
 Gate boosts, clamp current, VCO and pump
 ----------------------------------------
