@@ -227,6 +227,13 @@ so no include holds a default in place of a measured value. The same bench runs 
 and its time to the first closure must lie within 15% of the transistors' at tt, as the specification
 requires.
 
+The core's table is read on a staircase of VRECT, each level held for 0.45 us at the RF source's power,
+and is the mean over the last 24 RF periods of each step. A sweep up and down read the current with the
+charging of the core's stage nodes in it, which near the on-level was larger than the current itself
+at low power. At -18 dBm the stage nodes settle over many microseconds, so the table's lowest row is
+the least certain. The pump's table holds each storage column for 1 us, and for 3 us in its lowest
+row, 0.06 V above LDU1's off-level, where the clock runs at about 1 MHz at ss_cold.
+
 Testbench
 ---------
 
@@ -276,5 +283,5 @@ must charge nothing, and a power that does not parse must fail the figures scena
 find ``iverilog`` fails. The tests need Icarus 13, since Icarus 12 cannot initialise the include's
 arrays.
 
-The model has been run on the round set and on hand-made trial parameters only. Its agreement with the
-transistors waits for the characterisation's tables.
+Besides the round set, the model runs in every sign-off run on the tables that the model bench has just
+made at tt, and in ``make model`` on those of tt, ss_cold, ss_hot and ff_hot.
