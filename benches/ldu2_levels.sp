@@ -18,16 +18,26 @@ rsource source vstore 1k
 cstore vstore 0 10p
 
 * time-step guides
-* Corners every 10 ns on an unconnected node hold the step short through each 1 V/us fall, so the
-* opening is not read across a 100 ns step.
-vguide1 guide1 0 pulse(0 1 180u 10n 10n 0 20n 120)
-vguide2 guide2 0 pulse(0 1 224u 10n 10n 0 20n 109)
-vguide3 guide3 0 pulse(0 1 593u 10n 10n 0 20n 100)
-vguide4 guide4 0 pulse(0 1 601.57u 10n 10n 0 20n 105)
+* The 100 ns limit reads the slow levels within 2 mV of a 5 ns run, but the fast segments need short
+* steps, and ngspice has one limit for the whole run. Pulses on an unconnected node therefore set corners
+* every 10 ns through each 1 V/us fall and every 40 ns on the climb and the burst rises. A 10 ns limit
+* everywhere reads the same levels within 5 mV at three times the CPU time.
+* A pulse with no flat top (period = rise + fall) sets its corners only once in ngspice 45, so each
+* guide has a flat top as long as its edges.
+vguide1 guide1 0 pulse(0 1 180u 10n 10n 10n 40n 60)
+vguide2 guide2 0 pulse(0 1 210u 40n 40n 40n 160n 88)
+vguide3 guide3 0 pulse(0 1 224u 10n 10n 10n 40n 58)
+vguide4 guide4 0 pulse(0 1 590u 40n 40n 40n 160n 19)
+vguide5 guide5 0 pulse(0 1 593u 10n 10n 10n 40n 55)
+vguide6 guide6 0 pulse(0 1 595.2u 40n 40n 40n 160n 40)
+vguide7 guide7 0 pulse(0 1 601.57u 10n 10n 10n 40n 58)
 rguide1 guide1 0 1meg
 rguide2 guide2 0 1meg
 rguide3 guide3 0 1meg
 rguide4 guide4 0 1meg
+rguide5 guide5 0 1meg
+rguide6 guide6 0 1meg
+rguide7 guide7 0 1meg
 
 vmeter vstore vldu2 0
 xldu2 vldu2 stop swn 0 ldu2

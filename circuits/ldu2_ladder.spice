@@ -9,8 +9,8 @@
 XR1 RISE VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=4940 $ 0.3643 of the ladder, stop tap
 XR2 FALL RISE VSS sky130_fd_pr__res_xhigh_po_0p35 l=23 $ to 0.3660, stop release tap
 XR3 TCLOSE FALL VSS sky130_fd_pr__res_xhigh_po_0p35 l=429 $ to 0.3977, close tap
-XR4 TOPEN TCLOSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=3425 $ to 0.6502, open tap
-XR5 VSTORE TOPEN VSS sky130_fd_pr__res_xhigh_po_0p35 l=4743 $ 30 nA at 3.0 V
+XR4 OTAP TCLOSE VSS sky130_fd_pr__res_xhigh_po_0p35 l=3425 $ to 0.6502, open tap
+XR5 VSTORE OTAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=4743 $ 30 nA at 3.0 V
 
 * compensation
 * Each tap gets a capacitive divider, with the poly parasitic (0.106 fF/um2, half at each end of a
@@ -27,8 +27,8 @@ XC3 VSTORE FALL sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05 $ 202 fF, with XC4 in
 XC4 FALL VSS sky130_fd_pr__cap_mim_m3_1 w=13.28 l=13.28 $ 353 fF, 7 fF of poly counted
 XC5 VSTORE TCLOSE sky130_fd_pr__cap_mim_m3_1 w=13.46 l=13.46 $ 362 fF, a ratio of 0.50 against 0.40 resistive
 XC6 TCLOSE VSS sky130_fd_pr__cap_mim_m3_1 w=12.15 l=12.15 $ 295 fF, 60 fF of poly counted
-XC7 VSTORE TOPEN sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82 $ 708 fF
-XC8 TOPEN VSS sky130_fd_pr__cap_mim_m3_1 w=11.15 l=11.15 $ 249 fF, 127 fF of poly counted
+XC7 VSTORE OTAP sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82 $ 708 fF
+XC8 OTAP VSS sky130_fd_pr__cap_mim_m3_1 w=11.15 l=11.15 $ 249 fF, 127 fF of poly counted
 
 * stop hysteresis
 * STOP moves the stop comparator up to the release tap, 0.5 % higher, which with the comparator's
@@ -46,6 +46,14 @@ XS2 FALL STOP TSTOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.25 as=0.2
 * the 0.1 V/us climb was lost at ss_cold.
 XRL TSTOP PICK VSS sky130_fd_pr__res_xhigh_po_0p35 l=2027 $ 15 Mohm, 32 fF of poly at each end
 XCL VSTORE TSTOP sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ 55 fF, a ratio of 0.58 against 0.365 with the poly and gate
+
+* open lead
+* The open comparator needs 0.3 to 0.45 us from the crossing to the latch, so on a 1 V/us burst fall
+* the switch opened 0.3 to 0.45 V late. Its gate now sits behind 3 Mohm from the open tap with 175 fF
+* from VSTORE, which leads a fall by about 0.2 us of ramp. The branch's current also reaches the ladder, so
+* the opening on the 20 mV/us fall comes 30 to 46 mV higher than with the bare tap.
+XRO TOPEN OTAP VSS sky130_fd_pr__res_xhigh_po_0p35 l=405 $ 3 Mohm
+XCO VSTORE TOPEN sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 $ 175 fF
 
 * wire loads (estimate)
 CW1 TOPEN VSS 3f

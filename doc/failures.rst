@@ -496,6 +496,22 @@ Closing level from an empty storage (open)
    burst follows the dip to 1.5 V, below LDU2's working range, and whether REF had settled by then was
    not checked.
 
+   At the converged step, with the open lead at 160 fF, we tried the start-up of the reference (trial
+   netlists, schematic). PG carries 100 fF to VSTORE, which it must recover after ready. With XCP at
+   50 fF the rise from empty closed at 3.330 V at ss_cold and 3.193 V at ss_hot (3.416 and 3.269 V
+   before), and at 25 fF at 3.287 V at ss_cold. XCP at 50 fF with XRK at 10 Mohm closed at 2.937 to
+   3.249 V over the five corners, but the highest 1 us mean current at ff_hot rose from 4.80 to
+   5.00 uA, over its 5 uA row. XCP at 25 fF with XRK at 10 Mohm closed at 3.211 V at ss_cold, but the
+   opening after that rise fell to 1.581 V there, because the lead had been sized while REF still sat
+   high on that fall. With a 194 fF lead the same pair met every opening and closing row at all five
+   corners but read 5.03 and 5.00 uA at ff_hot and ff_cold. With the 175 fF lead the trial netlists
+   met every row that was met before at all five corners, closing from empty at 2.931 to 3.209 V and
+   opening after it at 1.605 V at ss_cold, with 4.98 uA at ff_hot. The same circuit run by
+   ``signoff sim`` from the project read 5.48 uA at ff_hot, and 5.38 uA at tt against 5.91 uA in the
+   trial, so the peak figure moves by about 0.5 uA with the order of the netlist alone. Since the run of
+   record loses the ff_hot peak row, the reference change was not kept, and the rise from empty still
+   closes at 3.415 V at ss_cold and 3.267 V at ss_hot.
+
 Fast openings move with small changes (open)
    The fast openings at tt, ss_hot and ff_hot come 0.07 to 0.17 us before the bench's 1 V/us fall
    ends at 1.6 V. With the stop tap 0.5 % lower (0.3792 instead of 0.3811), ``v_open_fast`` read
@@ -557,6 +573,30 @@ Stop lead
    stop at ss_cold and ss_hot still comes 0.18 to 0.25 V above the slow one, since REF settles from
    above there (see the closing level from an empty storage), and at ss_cold it is within 6 mV of 3.6 V.
 
+Step limit of the levels bench
+   ``ldu2_levels`` ran with a 100 ns step limit and with pulse guides meant to set a corner every 10 ns
+   through each 1 V/us fall. A pulse with no flat top, whose period is its rise plus its fall, sets its
+   corners only once in ngspice 45, so the run took 100 ns steps through every fall. We ran copies of the
+   deck at tt and ff_hot with the limit at 100, 20, 10 and 5 ns, which took 14, 50, 92 and 179 CPU
+   seconds at tt and 14, 48, 98 and 200 s at ff_hot. From 10 to 5 ns no printed level moved by more than
+   2 mV. From 20 to 10 ns the opening after the climb at ff_hot moved by 8.5 mV and the second-burst stop
+   by 5.9 mV, while at tt every level agreed within 5 mV. The slow ramp and the rise from empty read
+   within 2 mV of the 5 ns run even at 100 ns, but the climb closed 14 mV low at ff_hot, and at tt every
+   fast opening was read inside its fall (1.708 to 1.786 V), where the converged runs open only after
+   the fall has ended, at 1.38 to 1.62 V on the storage. The bench keeps the 100 ns limit outside the
+   fast segments, and its guides now have a flat top and set corners every 10 ns through each fall and
+   every 40 ns on the climb and the burst rises. It reads every level within 3.8 mV of the 5 ns run at tt
+   and ff_hot in 31 CPU seconds at tt, against 92 s for a 10 ns limit everywhere, and halving both the
+   guide spacings and the limit moved no level by more than 1.6 mV at ff_hot.
+
+   At this step the circuit as it stood met none of the fast-opening rows (``signoff sim`` at the five
+   corners, schematic). The first-burst opening, the opening after the rise from empty and, at tt and
+   the ss corners, the climb and second-burst openings came after their falls had ended. At ff_cold
+   and ff_hot the climb and second-burst openings read 1.534 and 1.532 V, and 1.532 and 1.524 V. Since
+   the first burst did not open, the second burst had no closing. At tt the switch opened after the
+   fall from the rise from empty at about 1.4 V, just after the dip window begins, so ``dip_closes``
+   read 1 there, and it also read 1 at ss_hot.
+
 Fast openings depend on the step limit (open)
    With the maximum step of ``ldu2_levels`` cut from 100 ns to 10 ns (a copy of the deck, not kept), the
    ladder as it was before the stop moved gave no opening inside any 1 V/us fall at tt and ss_hot. At
@@ -570,6 +610,29 @@ Fast openings depend on the step limit (open)
    at tt and ff_hot, on the slow ramp, the climb, the second burst and the rise from empty, and its fast
    openings are those of the old ladder. The fast openings of the bench are therefore not yet a measure
    of the design, and the open comparator needs a faster path or a lead of its own.
+
+   At the converged step the switch opened 276 to 357 ns after the open tap crossed REF at tt and 382
+   to 446 ns after it at ss_cold (copies of the deck with added measures), and the tap crossed at 1.72
+   to 1.85 V of the source. The boosted tail carried only about 140 nA at 1.8 V instead of 330 nA, since
+   each boosted mirror device fell from 101 to 69 nA during the fall at tt. Three changes were tried at
+   this step (trial netlists, schematic). With the fast path at twice its size (four XQ1 devices, XQ4
+   doubled, wider switches) the delays at tt and ss_cold changed by at most 13 ns, and at ff_hot the
+   climb and second-burst openings went from 1.532 and 1.524 V to 1.561 and 1.554 V. No opening came into
+   its window at tt or ss_cold, and at ss_cold the rise from empty lost its stop, so it was not kept.
+   The nfet switch XQ2 can lift OUTB only to about a threshold below BOOST, so we replaced it by a pfet
+   at the source of XQ1 driven by SWN through a new port. At tt and ss_cold the delays fell by 4 to
+   26 ns only and no opening came into its window, so the fast path is not what sets the delay, and
+   this was not kept either. The third change went in. The open comparator's gate now sits behind
+   3 Mohm from the open tap, with a capacitor from VSTORE onto the gate, as the stop comparator's lead.
+   With 194 fF every opening of the bench came within its window at all five corners, from 1.692 V
+   (ff_hot, after the rise from empty) to 1.800 V (ss_cold, the same fall), and with 160 fF from 1.654
+   to 1.757 V. At 175 fF (``signoff sim``, five corners) the fast, second-burst, climb and from-empty
+   openings lie between 1.670 and 1.778 V, the second burst closes at 3.004 to 3.245 V and stops 0.218
+   to 0.242 V above, and ``dip_closes`` reads 0 at every corner. No row of the bench that was met at
+   the converged step was lost. The branch's current also reaches the ladder, so the opening on the
+   20 mV/us fall is 30 to 46 mV higher, at 1.740 to 1.763 V. ``ldu2_startup`` meets every row at all
+   five corners and closes on the quasi-static ramp at 2.948 to 3.023 V. The whole-circuit bench, the
+   model's tables and the mismatch samples were not run on this change.
 
 Stop level over mismatch samples (open)
    In 30 mismatch samples at tt the slow stop now runs from 2.966 V to no stop by 3.6 V, which is the
