@@ -396,11 +396,11 @@ Closing level against the started state
    at t = 0 in the whole-circuit run. The tap is back at 0.401, and the whole-circuit bench now counts a
    closure only after EN has risen.
 
-Early closure after a dip below the working range (open)
+Early closure after a dip below the working range
    In one of 30 mismatch samples at tt, LDU2 closed the switch at 1.93 V on the way back up after the
    storage had dipped to 1.5 V, below LDU2's 1.6 V working range. REF sags there while ready stays
    latched, and it comes back from below. The levels bench reads such an early closure as the fast
-   closing level. This is not fixed yet and stands on the pending list.
+   closing level. This was closed later, as the entry on the early closure after a dip describes.
 
 Missing clock stop read as a margin
    ``ldu2_levels`` set the stop level to 3.6 V when STOP never asserted, so ``stop_margin`` passed on a
@@ -506,13 +506,15 @@ LDU2 current (open)
    alone draw 108 nA at ff_hot, so the 150 nA row also needs fewer reference branches or a longer
    ladder.
 
-Fast openings at the corners (open)
+Fast openings at the corners
    At ss_cold the opening on a 1 V/us fall came only below 1.5 V (the bench reads 0) on the rise from
    empty, the fast cycle and the second burst, and the rise from empty closed at 3.36 V. At ff_hot the
    climb from 2.2 V reopened at 1.57 V. Attempts that ended there: a 30 fF lead capacitor on FIRST
    (false closures on the 0.3 V/us return from 1.5 V), a 5 Mohm filter on the reset (openings 60 mV
    later), the fast path without its switch and at twice the size (2 uA open at ff_hot), and the fast
    path with no boosted second-stage sink (early closures on the return).
+   A lead branch on the open comparator's gate later brought every fast opening into its window (see
+   the fast openings and the step limit below).
 
 Closing level below the started state
    On the quasi-static ramp of ``ldu2_startup`` the switch closed at 2.866 V at tt, 2.845 V at ss_cold
@@ -577,7 +579,7 @@ Closing level from an empty storage (open)
    record loses the ff_hot peak row, the reference change was not kept, and the rise from empty still
    closes at 3.415 V at ss_cold and 3.267 V at ss_hot.
 
-Fast openings move with small changes (open)
+Fast openings move with small changes
    The fast openings at tt, ss_hot and ff_hot come 0.07 to 0.17 us before the bench's 1 V/us fall
    ends at 1.6 V. With the stop tap 0.5 % lower (0.3792 instead of 0.3811), ``v_open_fast`` read
    1.808 V at tt and no opening at ss_hot and ff_hot, and with the 10 Mohm start-up resistor above
@@ -681,7 +683,7 @@ Step limit of the levels bench
    fall from the rise from empty at about 1.4 V, just after the dip window begins, so ``dip_closes``
    read 1 there, and it also read 1 at ss_hot.
 
-Fast openings depend on the step limit (open)
+Fast openings depend on the step limit
    With the maximum step of ``ldu2_levels`` cut from 100 ns to 10 ns (a copy of the deck, not kept), the
    ladder as it was before the stop moved gave no opening inside any 1 V/us fall at tt and ss_hot. At
    ff_hot the climb and second-burst openings read 1.528 and 1.526 V instead of 1.647 and 1.663 V, and
