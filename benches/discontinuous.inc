@@ -18,6 +18,9 @@ set num_threads=1
 save VRECT VSTORE xchip.EN xchip.xcore.D1 xchip.xcore.D2
 * 32 points per RF period, as in the whole-circuit bench
 option klu
+* The operating point goes straight to gmin stepping. The first direct iteration overflowed in the
+* body term of LDU2's open lead resistor at ff_cold, which gmin stepping then recovered to the same point.
+option noopiter
 tran 36p 12u 0 36p
 
 * EN cycles: the first four rises and three falls (a missing one is a failed measure in the log),

@@ -31,6 +31,9 @@ stop when v(xchip.SWN) < 1.0
 * The step is 32 points per RF period. At tt, 40 points gave the same closing and opening levels within
 * 0.3 mV and the same closing time within 0.2 %, for a quarter more run time.
 option klu
+* The operating point goes straight to gmin stepping. The first direct iteration overflowed in the
+* body term of LDU2's open lead resistor at ff_cold, which gmin stepping then recovered to the same point.
+option noopiter
 tran 36p 10u 0 36p
 delete all
 stop when v(xchip.SWN) > 1.3
