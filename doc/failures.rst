@@ -771,6 +771,13 @@ Closure before the pump ran
    3.158 V. The reopening now sits at 1.560 to 1.605 V, below 1.6 V at ss_cold and ss_hot, which stays
    open.
 
+Operating point overflow at ff_cold
+   With the open lead in LDU2's ladder, the ``system`` run at ff_cold printed "out of range for ^" from
+   the body term of the new 3 Mohm resistor during the operating point's first direct iteration, and
+   signoff then read the run as failed. ngspice recovered by gmin stepping, and its figures were those
+   of a clean run. The whole-circuit decks now go straight to gmin stepping (``option noopiter``). A
+   20 ns copy of the ff_cold deck then printed no error and gave the same operating point at every node.
+
 Model
 -----
 
