@@ -9,9 +9,10 @@ Crossings of the specification's ranges
 ---------------------------------------
 
 ``make crossings`` (``signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup
-ldu1_ramp10 ldu2_levels ldu2_startup -j 2``) at commit 79f8b69, which has the LDU1 latch before its
-EN driver became lvt. It runs each block's shortest bench at four crossings that the locked corners do
-not reach:
+ldu1_ramp10 ldu2_levels ldu2_startup -j 2``). The ``pce`` and ``vco_pump`` figures are from commit
+79f8b69 and the LDU1 and LDU2 figures from commit 91871b0, which has LDU1's lvt EN driver, LDU2's open
+lead and the levels bench's converged step. The rectifier, VCO and pump did not change between the two.
+It runs each block's shortest bench at four crossings that the locked corners do not reach:
 
 .. list-table::
    :header-rows: 1
@@ -74,22 +75,22 @@ not reach:
      - 1.121
      - 1.125
      - 1.121
-     - 1.136
+     - 1.137
    * - ``ldu1_levels.on_fast_error`` (ldu1_on_fast, at most 0.1 V)
      - **0.181**
      - **0.172**
      - **0.240**
      - **0.133**
    * - ``ldu1_levels.off_fast_error`` (ldu1_off_fast, at most 0.1 V)
-     - **0.150**
-     - 0.086
-     - **0.157**
-     - 0.056
+     - **0.141**
+     - 0.084
+     - **0.158**
+     - 0.054
    * - ``ldu1_levels.first_on_error`` (ldu1_first_enable, at most 0.1 V)
      - **0.323**
      - **0.310**
      - **0.320**
-     - **0.304**
+     - **0.303**
    * - ``ldu1_startup.enables_1us`` (startup_ramp_1us, 0)
      - 0
      - 0
@@ -109,77 +110,75 @@ not reach:
      - 1.130
      - 1.127
      - 1.130
-     - 1.139
+     - 1.138
    * - ``ldu1_startup.ready_us`` (ldu1_ready, at most 1 us)
-     - **1.15**
+     - **1.20**
      - 0.93
      - **3.28**
      - **1.47**
    * - ``ldu2_startup.v_close_static`` (ldu2_static_close_level, 2.75 to 3.25 V)
      - 3.023
-     - 2.947
+     - 2.948
      - 3.062
      - 2.899
    * - ``ldu2_levels.v_close`` (2.75 to 3.25 V)
-     - 3.032
-     - 2.956
-     - 3.073
-     - 2.903
+     - 3.020
+     - 2.950
+     - 3.067
+     - 2.892
    * - ``ldu2_levels.v_close_fast`` (ldu2_fast_close, 2.75 to 3.25 V)
-     - **3.251**
-     - 3.041
-     - **3.271**
-     - 3.041
+     - **3.281**
+     - 3.047
+     - **3.263**
+     - 3.047
    * - ``ldu2_levels.v_close_zero`` (ldu2_zero_close, 2.75 to 3.25 V)
-     - **3.432**
-     - 2.973
-     - 3.151
-     - 3.095
+     - **3.415**
+     - 2.947
+     - 3.131
+     - 3.071
    * - ``ldu2_levels.v_stop``
-     - 3.345
-     - 3.257
-     - 3.386
-     - 3.204
+     - 3.332
+     - 3.250
+     - 3.379
+     - 3.192
    * - ``ldu2_levels.v_open`` (ldu2_open, 1.6 to 1.8 V)
-     - 1.719
-     - 1.707
-     - 1.767
-     - 1.656
+     - 1.763
+     - 1.740
+     - 1.799
+     - 1.701
    * - ``ldu2_levels.v_open_fast`` (ldu2_fast_open, 1.6 to 1.8 V)
-     - 1.753
-     - **none**
-     - 1.757
-     - **none**
-   * - ``ldu2_levels.v_open_second`` (ldu2_second_open, 1.6 to 1.8 V)
-     - 1.681
-     - **none**
+     - 1.699
      - 1.732
-     - 1.602
+     - 1.701
+     - 1.765
+   * - ``ldu2_levels.v_open_second`` (ldu2_second_open, 1.6 to 1.8 V)
+     - 1.687
+     - 1.725
+     - 1.690
+     - 1.760
    * - ``ldu2_levels.v_open_climb`` (ldu2_climb_open, 1.6 to 1.8 V)
-     - 1.697
-     - **1.522**
-     - 1.792
-     - **1.586**
+     - 1.679
+     - 1.741
+     - 1.700
+     - 1.742
    * - ``ldu2_levels.v_stop_second`` (ldu2_second_stop, at most 3.6 V)
-     - 3.426
-     - 3.242
-     - 3.503
-     - 3.206
+     - 3.474
+     - 3.244
+     - 3.520
+     - 3.202
    * - ``ldu2_levels.i_open_na`` (ldu2_current_open, at most 150 nA)
      - 149
      - **387**
      - **195**
-     - **299**
+     - **301**
 
-Bold figures miss their rows. The rectifier, the VCO and pump, LDU1's slow levels and LDU2's slow
-levels hold at every crossing, and the 10 us start-up ramp no longer sets EN at any of them. LDU1's
+Bold figures miss their rows. The rectifier, the VCO and pump, LDU1's slow levels and every LDU2
+opening hold at every crossing, and the 10 us start-up ramp no longer sets EN at any of them. LDU1's
 fast levels, first enable and ready time miss as they do at the locked corners, and at ss_cold_rc_low
 the 1 us ramp sets EN, with the reference ready only after 3.3 us. LDU2 misses in its fast closing at
-the slow crossings (3.251 and 3.271 V), its closing from an empty storage at ss_cold (3.432 V), its fast
-and second-burst openings at ff_hot_low (none within the fall), its opening after the climb at the fast
-crossings (1.522 and 1.586 V) and its open-state current. The VCO draws 6.3 to 6.4 uA from VRECT with
-its clock stopped at fast and hot, which is leakage of its lvt drivers. These misses stand in the open
-items.
+the slow crossings (3.281 and 3.263 V), its closing from an empty storage at ss_cold (3.415 V) and its
+open-state current. The VCO draws 6.3 to 6.4 uA from VRECT with its clock stopped at fast and hot,
+which is leakage of its lvt drivers. These misses stand in the open items.
 
 Gate boosts, clamp current, VCO and pump
 ----------------------------------------
@@ -465,12 +464,12 @@ a 1.0 V output falls with power at every corner. The cause was not looked into.
 Model runs with the 100 nF storage
 ----------------------------------
 
-``make model`` (``python3 -m harvest.model_records``, each corner in its own process) at commit e4873ca.
-At each corner the model bench (``signoff sim signoff/gotjoule.toml model``) builds the tables from
-block simulations with the extracted core, and the model (``model/tb_records.sv``) then runs with the
-product's 100 nF storage. The first burst is timed from an empty storage with the field switched on at
-time zero, and the period is the time between the first two closings. A run ends after one second of
-model time, so "none" means no closing within a second.
+``make model`` (``python3 -m harvest.model_records``) at commit 91871b0. At each corner the model bench
+(``signoff sim signoff/gotjoule.toml model``) builds the tables from block simulations with the
+extracted core, and the model (``model/tb_records.sv``) then runs with the product's 100 nF storage. The
+first burst is timed from an empty storage with the field switched on at time zero, and the period is
+the time between the first two closings. A run ends after one second of model time, so "none" means no
+closing (or no second closing) within a second.
 
 .. list-table::
    :header-rows: 1
@@ -478,90 +477,110 @@ model time, so "none" means no closing within a second.
    * - Power (dBm)
      - tt first burst (ms)
      - tt period (ms)
+     - ss_cold first burst (ms)
+     - ss_cold period (ms)
      - ss_hot first burst (ms)
      - ss_hot period (ms)
      - ff_hot first burst (ms)
      - ff_hot period (ms)
    * - -14
-     - 446.7
-     - 309.9
+     - 350.3
+     - 180.9
      - none
      - none
-     - none
+     - 539.2
+     - 287.9
+     - 925.7
      - none
    * - -13
-     - 269.4
-     - 172.5
+     - 255.8
+     - 139.5
      - none
      - none
-     - 576.6
-     - 307.5
+     - 367.1
+     - 190.7
+     - 535.1
+     - 271.1
    * - -12
-     - 204.6
-     - 128.4
-     - 388
-     - 278.2
+     - 203.9
+     - 113.6
+     - none
+     - none
+     - 263.9
+     - 151.2
      - 369
-     - 193.9
+     - 187.2
    * - -11
-     - 166.5
-     - 105.5
-     - 261.4
-     - 188
-     - 270.6
-     - 132.9
+     - 167.2
+     - 97.49
+     - 253.2
+     - 179.2
+     - 204
+     - 122
+     - 302.5
+     - 150.7
    * - -10
-     - 140.9
-     - 91.62
-     - 212.2
-     - 149.9
-     - 199.9
-     - 105.8
+     - 141.6
+     - 86.67
+     - 180.3
+     - 123.6
+     - 169.3
+     - 105
+     - 233.1
+     - 106.7
    * - -9
      - 116.5
-     - 80.16
-     - 173.6
-     - 123.7
-     - 150.7
-     - 93.12
+     - 76.46
+     - 136.4
+     - 96.07
+     - 135.4
+     - 90.18
+     - 173.5
+     - 93.9
    * - -8
-     - 99.89
-     - 73.68
-     - 148.5
-     - 108
-     - 127.1
-     - 81.74
+     - 99.65
+     - 70.47
+     - 113.1
+     - 83.98
+     - 113.3
+     - 81.25
+     - 139
+     - 83.48
    * - -7
-     - 87.78
-     - 70.23
-     - 130.9
-     - 97.61
-     - 110.6
-     - 74.09
+     - 87.68
+     - 67.15
+     - 97.47
+     - 77.53
+     - 98.82
+     - 76.27
+     - 120.9
+     - 74.45
    * - -6
-     - 77.98
-     - 68.88
-     - 117
-     - 91.03
-     - 96.39
-     - 67.91
+     - 80.13
+     - 65.98
+     - 87.34
+     - 74.77
+     - 88.74
+     - 73.48
+     - 106.1
+     - 68.98
    * - -5
-     - 72.45
-     - 70.37
-     - 107.2
-     - 86.59
-     - 84.99
-     - 64.19
+     - 74.64
+     - 65.72
+     - 81.83
+     - 74.78
+     - 81.64
+     - 72.27
+     - 94.66
+     - 64.91
 
-From a storage at 2.9 V at -14 dBm the storage ended at 2.912 V after 5 ms at tt, and fell to 2.889 V at
-ss_hot. At ff_hot it ended at 2.905 V. At ff_hot and -14 dBm the model gives no closing within a second from
-an empty storage, which had reached 2.58 V by then.
+From a storage at 2.9 V at -14 dBm the storage rose at every corner, to 2.930 V at tt, 2.901 V at
+ss_cold, 2.920 V at ss_hot and 2.910 V at ff_hot after 5 ms. At ss_cold the storage from empty had
+reached 3.078 V at -12 dBm after one second, still under the model's 3.163 V closing level there, so
+the three lowest powers give no burst within the run. At ff_hot and -14 dBm the first burst came at
+0.93 s and the second not within the second.
 
-At ss_hot the model sees no burst at -14 and -13 dBm: its reservoir does not reach LDU1's on-level, while
-the transistors' sensitivity search finds the reservoir rising from 1.2 V down to -18.25 dBm at that
-corner. The core's table comes from an up and down VRECT sweep, which reads low near the on-level at low
-power (at tt and -14 dBm, 6.5 uA against 8.2 uA from a held VRECT at 1.4 V), so the model's low-power
-figures are pessimistic by an amount that was not measured at ss_hot. This is open.
-
-At ss_cold the model bench stops in its pump deck (see the model entries of the design failures), so
-this corner has no model runs.
+The core's table comes from a held VRECT staircase (see the model entries of the design failures). At
+-18 dBm the core's stage nodes were still settling after 8 us in a trial, so the model's figures near
+its sensitivity are less certain than those at -14 dBm and above. The model bench's started state gave
+3.125 us and 3.115 V at tt, 4.685 us at ss_cold, 4.270 us at ss_hot and 2.689 us at ff_hot.
