@@ -251,10 +251,11 @@ is leakage of its lvt drivers. Both load the reservoir while the storage is full
 Discontinuous mode at -14 dBm
 -----------------------------
 
-``make discontinuous`` at commit 2bf6dca: the whole circuit at -14 dBm for 12 us, from an empty
-reservoir, with the storage from 0 V (empty) and from 2.9 V (full), at tt, ss_cold, ss_hot and ff_hot. It
-took 309 CPU minutes for the eight runs. This commit has the earlier LDU1 and LDU2, before the start-up
-feed of LDU1's reference and before LDU2's closing level was raised.
+``make discontinuous``: the whole circuit at -14 dBm for 12 us, from an empty reservoir, with the
+storage from 0 V (empty) and from 2.9 V (full), at tt, ss_cold, ss_hot and ff_hot, one ``signoff sim``
+for each run. The empty runs have the circuits of commit e4792ba, with LDU1's lvt EN driver, and the
+full runs those of commit 4743a51, which also has LDU2's open lead. From an empty storage LDU2 never reaches its
+working range in these runs, so the lead does not enter them. Each run took about 35 to 45 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -267,61 +268,63 @@ feed of LDU1's reference and before LDU2's closing level was raised.
      - Storage at the end
    * - empty, tt
      - 4, 3
-     - 2.80 us
-     - **0.804 V**
-     - 0.59
-     - 0.834 V
+     - 3.29 us
+     - **0.812 V**
+     - 0.89
+     - 0.829 V
    * - empty, ss_cold
      - 1, 0
-     - 4.07 us
-     - 0.896 V
-     - 0.25
-     - 0.605 V
+     - 4.42 us
+     - 0.888 V
+     - 0.16
+     - 0.569 V
    * - empty, ss_hot
      - 3, 2
-     - 3.59 us
-     - **0.781 V**
-     - **-0.15**
-     - 0.690 V
+     - 4.48 us
+     - **0.796 V**
+     - **-0.02**
+     - 0.628 V
    * - empty, ff_hot
      - 4, 3
-     - 2.39 us
-     - **0.668 V**
-     - 0.88
-     - 0.910 V
+     - 3.40 us
+     - **0.736 V**
+     - 0.70
+     - 0.964 V
    * - full, tt
      - 1, 0
-     - 2.81 us
-     - 0.864 V
-     - 0.19
-     - 2.373 V
+     - 3.27 us
+     - 0.877 V
+     - 0.41
+     - 2.109 V
    * - full, ss_cold
      - 1, 0
-     - 4.08 us
-     - 0.959 V
-     - 0.03
-     - 2.151 V
+     - 4.42 us
+     - 0.975 V
+     - **0.04**
+     - 1.893 V
    * - full, ss_hot
-     - 3, 2
-     - 3.60 us
-     - **0.825 V**
-     - 0.20
-     - 2.091 V
+     - 2, 2
+     - 4.44 us
+     - **0.834 V**
+     - 0.45
+     - 2.001 V
    * - full, ff_hot
      - 4, 3
-     - 2.29 us
-     - **0.705 V**
-     - 0.86
-     - 1.918 V
+     - 3.06 us
+     - **0.783 V**
+     - 0.95
+     - 2.842 V
 
 The stage step is each stage's share of VRECT against a third of it, so 1 is an even split and a value
 near or below 0 is a collapsed stage. Bold figures miss what the run is for: VRECT stays at or above
 0.85 V while EN is high, and no stage collapses. LDU1 cycles EN at tt, ss_hot and ff_hot and stays
-enabled in continuous mode at ss_cold, but VRECT falls to 0.67 to 0.83 V before the off comparator
-releases, because the fast off-level lies 0.08 to 0.15 V below the slow one (``ldu1_off_fast``). At
-ss_hot from an empty storage the first stage collapsed by the end of the run. From 2.9 V the storage
-fell to 1.9 to 2.4 V, because the switch closed into the MCU load at once: LDU2's static closing level
-was 2.85 to 2.96 V at this commit, below the started storage. These misses stay in the open items.
+enabled at ss_cold, where the reservoir holds near 0.89 to 0.98 V with the pump running. Where it
+cycles, VRECT falls to 0.74 to 0.83 V before the off comparator releases, because the fast off-level
+lies 0.08 to 0.14 V below the slow one (``ldu1_off_fast``). At ss_hot from an empty storage the first
+stage's share is about nil by the end of the run. From 2.9 V the storage fell to 1.89 to 2.11 V at tt,
+ss_cold and ss_hot and to 2.84 V at ff_hot within the 12 us. LDU2's static closing level lies above
+2.9 V at this commit, and the runs save neither the switch nor VOUT, so the cause of that fall was not
+found. These misses stay in the open items.
 
 First burst from an empty storage
 ---------------------------------
