@@ -8,7 +8,7 @@ the circuit, and the bench or run that covers it. Each status names the run that
 ``signoff sim`` run of the bench at the commit named, or a recorded run of the design records. In those
 runs rect_core is simulated from its extracted layout, except in ``rect_boost``, and every other block
 from its schematic.
-Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d51cf.
+Rows R6, R7, S1 and S2 keep the status of the schematic runs at commit 55d51cf.
 
 .. list-table::
    :header-rows: 1
@@ -26,16 +26,17 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
      - Compensated divider: res_xhigh_po ladder at about 40 nA, MIM capacitors across the sections in the
        tap ratios (``ldu1_div``).
      - ``ldu1_levels`` fast ramps (1 V/us up, 0.3 V/us down) and ``tap_lag_mv``. The taps follow within
-       about 7 mV, but the fast on-level lies 0.17 to 0.18 V and the fast off-level 0.09 to 0.15 V from the
-       slow ones at the five corners (schematic, commit a851560), against 0.1 V. Open.
+       about 7 mV, but the fast on-level lies 0.17 to 0.18 V and the fast off-level 0.08 to 0.14 V from the
+       slow ones at the five corners (schematic, commit e4792ba), against 0.1 V. Open after three
+       recorded attempts.
    * - R2
      - At -14 dBm with EN high the pump pulls the reservoir down at up to 0.4 V/us, and a slow off path lets
        VRECT sag below what the pump needs.
      - high
      - The off comparator's tail is boosted while EN is high (``ldu1_comp`` BOOST).
-     - ``make discontinuous`` at tt, ss_cold, ss_hot and ff_hot (design records, commit 2bf6dca): VRECT
-       falls to 0.67 to 0.83 V before EN releases at tt, ss_hot and ff_hot, and a stage collapsed at
-       ss_hot from an empty storage. Open.
+     - ``make discontinuous`` at tt, ss_cold, ss_hot and ff_hot (design records, circuits of e4792ba and
+       4743a51): VRECT falls to 0.74 to 0.83 V before EN releases at tt, ss_hot and ff_hot, and a stage
+       collapsed at ss_hot from an empty storage. Open.
    * - R3
      - A stack of three thin-oxide diodes and a shunt gate moves about 0.6 V over the corners, more than the
        window between leakage at 1.2 V (ff_hot) and full current at 1.75 V (ss_cold).
@@ -53,13 +54,15 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
        latch held safe until the reference is ready.
      - ``ldu2_levels`` at +0.3 and -1 V/us, and v_open in ``system``. After the closing level was raised
        (commit ee0e211) the fast closing level is 3.04 to 3.28 V at the five corners, over 3.25 V at
-       ss_cold. Open at ss_cold.
+       ss_cold. With the open lead (commit 4743a51) every fast opening lies within 1.670 to 1.778 V, and
+       the fast closing is 3.047 to 3.281 V. Open at ss_cold.
    * - R5
      - The model's time to closure integrates static tables and misses the latencies, an error of 50% or
        more.
      - high
      - One started state for the model and the transistors. The model carries each latency.
-     - The model's agreement goal. The model is not built yet.
+     - The model's agreement goal. In the fresh-clone CI run of commit cf37ebf the model closed at
+       3.125 us against 2.843 us for the transistors at tt (9.9%, goal 15%). Met.
    * - R6
      - At the PCE point the core's input resistance falls to 1.6 to 3.7 kohm, far from the match, and only
        a third of the power reaches the core.
@@ -86,8 +89,9 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
        decides whether the storage rises at all.
      - medium
      - LDU2 at 150 nA with the switch open, boost only while closed.
-     - ``ldu2_levels`` open-state current 152 to 406 nA at the five corners (commit ee0e211), against
-       150 nA. The -14 dBm model run is not built. Open.
+     - ``ldu2_levels`` open-state current 149 to 387 nA at the five corners (commit 4743a51), against
+       150 nA. In the -14 dBm model runs from 2.9 V with 100 nF (``make model``, commit 91871b0) the
+       storage rises at tt, ss_cold, ss_hot and ff_hot. Open on the current row.
    * - S1
      - At -5 dBm the clock restarts after STOP with a 1.75 V swing, so a reversed thin-oxide pump device
        sees about 3.1 V.
@@ -151,16 +155,15 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
        a level, because the latch's input inverters were not starved.
      - medium
      - Starved latch inputs, and a closed-state boost near the plan's.
-     - ``ldu2_levels`` prints each state's current and the peak. Closed 481 to 1201 nA at the five
-       corners (commit ee0e211), against 500 nA. Open.
+     - ``ldu2_levels`` prints each state's current and the peak. Closed 462 to 1185 nA at the five
+       corners (commit 4743a51), against 500 nA. Open.
    * - V8
      - The second burst closed at 2.90 V and reopened at 1.67 V at tt, because the ladder and the reference
        still carried the first burst's fall.
      - high
      - Levels that settle within a burst period.
-     - ``ldu2_levels`` second burst: at tt it closes at 3.113 V and opens at 1.747 V, but the second
-       stop does not fire by 3.5 V at ss_cold and ss_hot, and 15 of 30 tt samples miss the second
-       closing window (commit ee0e211). Open.
+     - ``ldu2_levels`` second burst (commit 4743a51): it closes at 3.004 to 3.245 V and stops 0.218 to
+       0.242 V above at the five corners. Met at the corners. The mismatch rows are open.
    * - V9
      - After a dip of VRECT to about 0.8 V, EN rose at 1.40 V.
      - medium
@@ -172,7 +175,7 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
      - high
      - Levels independent of the storage's start and slew.
      - ``ldu2_levels`` climb from 2.2 V: closing 2.99 to 3.12 V at the five corners, met. From 0 V at
-       20 mV/us the closing level is 3.29 V at ss_hot and 3.44 V at ss_cold (commit ee0e211). Open.
+       20 mV/us the closing level is 3.267 V at ss_hot and 3.415 V at ss_cold (commit 4743a51). Open.
    * - V11
      - From an empty storage the storage rose to 2.38 V, then fell to 2.0 V with the switch open.
      - high
@@ -198,8 +201,8 @@ Rows R5 to R7 and S1 and S2 keep the status of the schematic runs at commit 55d5
      - See the LDU1 entries of the design failures.
      - ``ldu1_startup`` with a 10 us ramp as well (row ``startup_ramp_10us``): before the start-up feed
        EN set near 0.85 V at every corner, after it no ramp of 1, 3, 6, 10, 20 or 100 us sets EN at the
-       five corners (commit a851560). The 1 us ramp at the ss_cold_rc_low crossing set EN before the feed
-       and was not rerun. Met at the corners.
+       five corners (commit a851560). The 1 us ramp at the ss_cold_rc_low crossing still sets EN (design
+       records, commit 91871b0). Met at the corners, open at that crossing.
    * - L4
      - Changed LDU1 plan: 150 nA cannot carry an on comparator boosted while EN is low and fast enough
        for 1 V/us. About 220 nA is needed, inside the specification's 400 nW but over the plan's budget.

@@ -134,9 +134,9 @@ when the latency ends. A new crossing restarts it.
      - none
 
 At -10 dBm from the started state, the reference's ready time rather than the on-level decides when EN
-rises. In the ``system`` run at tt of the fresh-clone CI run of commit 8cf664b (extracted core, other
+rises. In the ``system`` run at tt of the fresh-clone CI run of commit cf37ebf (extracted core, other
 blocks schematic), VRECT passes the 1.12 V on-level well before the reference is ready, and EN rises at
-1.68 us with VRECT at 1.51 V.
+1.67 us with VRECT at 1.50 V.
 
 Integration
 -----------

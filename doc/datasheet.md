@@ -4,7 +4,7 @@
 
 gotjoule is an 868 MHz RF energy harvester front end on SKY130 for a batteryless MCU. A three-stage threshold-compensated rectifier charges a 20 pF on-chip reservoir. When the reservoir reaches LDU1's on-level, a VCO and a Dickson pump move its charge onto an off-chip storage capacitor, and when the storage reaches LDU2's closing level, the output switch hands the MCU a 3 V burst until the storage falls to the opening level.
 
-Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit 8cf664b (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
+Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit cf37ebf (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
 
 ## Pins
 
@@ -28,7 +28,7 @@ Every figure here is untrimmed. Each names the run that made it and its view: th
 
 ## Specification rows
 
-From `signoff run signoff/gotjoule.toml` at commit 8cf664b. Worst is the figure furthest toward its limit over the corners or samples that the row names.
+From `signoff run signoff/gotjoule.toml` at commit cf37ebf. Worst is the figure furthest toward its limit over the corners or samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Status | View |
 |---|---|---|---|---|---|---|
@@ -38,76 +38,76 @@ From `signoff run signoff/gotjoule.toml` at commit 8cf664b. Worst is the figure 
 | Highest rectifier output at -5 dBm, pump stopped, extracted core | at most 1.8 | 1.7615 | V | ff_cold | met | extracted rect_core, other blocks schematic |
 | Idle power drawn from the rectifier output at 1.1 V, pump off | at most 400 | 352.92 | nW | tt | met | schematic |
 | Idle power, stretch | at most 200 | 352.92 | nW | tt | missed (stretch) | schematic |
-| LDU1 on-level, untrimmed | at least 1, at most 1.2 | 1.1304 | V | ss_hot | met | schematic |
+| LDU1 on-level, untrimmed | at least 1, at most 1.2 | 1.1303 | V | ss_hot | met | schematic |
 | LDU1 on-level, untrimmed, 30 mismatch samples | at least 1, at most 1.2 |  | V |  | missed, some samples gave no value | schematic |
 | Pump enables while the rectifier output ramps from 0 to 0.95 V in 1 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Pump enables while the rectifier output ramps from 0 to 0.95 V in 100 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Rectifier output at which the pump is enabled, rising on from 0.95 V | at most 1.2 | 1.1343 | V | ss_hot | met | schematic |
-| Storage voltage at which the switch closes, -10 dBm, extracted core, untrimmed | at least 2.75, at most 3.25 | 3.1588 | V | ss_cold | met | extracted rect_core, other blocks schematic |
+| Storage voltage at which the switch closes, -10 dBm, extracted core, untrimmed | at least 2.75, at most 3.25 | 3.157 | V | ss_cold | met | extracted rect_core, other blocks schematic |
 | Clock stops before the first switch closure, -10 dBm, extracted core | at most 0 | 0 |  | tt | met | extracted rect_core, other blocks schematic |
-| LDU2 closing level, untrimmed, 30 mismatch samples | at least 2.75, at most 3.25 | 9.99 | V | tt sample 9 | missed | schematic |
-| Clock-stop level less closing level, 30 mismatch samples | at least 0 | -9.99 | V | tt sample 5 | missed | schematic |
+| LDU2 closing level, untrimmed, 30 mismatch samples | at least 2.75, at most 3.25 | 9.99 | V | tt sample 17 | missed | schematic |
+| Clock-stop level less closing level, 30 mismatch samples | at least 0 | -9.99 | V | tt sample 10 | missed | schematic |
 | Switch closures while the storage ramps from 0 to 2.7 V in 1 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Switch closures while the storage ramps from 0 to 2.7 V in 100 us and holds | at most 0 | 0 |  | tt | met | schematic |
-| Storage voltage at which the switch closes, rising on from 2.7 V | at most 3.25 | 3.0655 | V | ss_cold | met | schematic |
+| Storage voltage at which the switch closes, rising on from 2.7 V | at most 3.25 | 3.0443 | V | ss_cold | met | schematic |
 | Whole circuit at -10 dBm: LDU1 starts the pump, the switch closes into 10 uA and reopens as the storage falls | at least 1 | 1 |  | tt | met | extracted rect_core, other blocks schematic |
-| Whole circuit at -10 dBm, every corner | at least 1 | 0 |  | ss_hot | missed | extracted rect_core, other blocks schematic |
-| Time to first switch closure at -10 dBm from the started state, transistors | at least 0 | 2.8447 | us | tt | met | extracted rect_core, other blocks schematic |
-| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.1054 | us | tt | met | model |
-| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.0979 | V | tt | met | model |
+| Whole circuit at -10 dBm, every corner | at least 1 | 1 |  | tt | met | extracted rect_core, other blocks schematic |
+| Time to first switch closure at -10 dBm from the started state, transistors | at least 0 | 2.8433 | us | tt | met | extracted rect_core, other blocks schematic |
+| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.1246 | us | tt | met | model |
+| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.1152 | V | tt | met | model |
 | Largest voltage across any thin-oxide pump device with the clock restarting at VRECT 1.75 V and VSTORE 3.3 V (our own bound for 1.8 V devices) | at most 1.95 | 1.8256 | V | ff_cold | met | schematic |
 | Switch closes on a quasi-static storage ramp from 0 to 3.4 V (start-up that works at DC) | at least 1 | 1 |  | tt | met | schematic |
 | Clock stop asserts on a quasi-static storage ramp from 0 to 3.4 V | at least 1 | 1 |  | tt | met | schematic |
-| Closing level on the quasi-static storage ramp | at least 2.75, at most 3.25 | 2.9474 | V | ff_hot | met | schematic |
-| VRECT overshoot after the 10 uA load step is released at -5 dBm, over the level settled before it | at most 100 | 21.156 | mV | ss_cold | met | extracted rect_core, other blocks schematic |
-| Peak-to-peak VRECT over the last 0.5 us at -5 dBm: the clamp loop has settled and does not cycle | at most 20 | 5.912 | mV | ff_hot | met | extracted rect_core, other blocks schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, tt | at least 0 | 1.5052 | V | tt | met | extracted rect_core, other blocks schematic |
-| LDU1 on-level on the slow ramp, tt | at least 0 | 1.1225 | V | tt | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_cold | at least 0 | 1.4132 | V | ss_cold | met | extracted rect_core, other blocks schematic |
+| Closing level on the quasi-static storage ramp | at least 2.75, at most 3.25 | 2.9475 | V | ff_hot | met | schematic |
+| VRECT overshoot after the 10 uA load step is released at -5 dBm, over the level settled before it | at most 100 | 21.309 | mV | ss_cold | met | extracted rect_core, other blocks schematic |
+| Peak-to-peak VRECT over the last 0.5 us at -5 dBm: the clamp loop has settled and does not cycle | at most 20 | 5.913 | mV | ff_hot | met | extracted rect_core, other blocks schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, tt | at least 0 | 1.5039 | V | tt | met | extracted rect_core, other blocks schematic |
+| LDU1 on-level on the slow ramp, tt | at least 0 | 1.1222 | V | tt | met | schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_cold | at least 0 | 1.424 | V | ss_cold | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, ss_cold | at least 0 | 1.1211 | V | ss_cold | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_hot | at least 0 | 1.4124 | V | ss_hot | met | extracted rect_core, other blocks schematic |
-| LDU1 on-level on the slow ramp, ss_hot | at least 0 | 1.1304 | V | ss_hot | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_cold | at least 0 | 1.5102 | V | ff_cold | met | extracted rect_core, other blocks schematic |
-| LDU1 on-level on the slow ramp, ff_cold | at least 0 | 1.1127 | V | ff_cold | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_hot | at least 0 | 1.4149 | V | ff_hot | met | extracted rect_core, other blocks schematic |
-| LDU1 on-level on the slow ramp, ff_hot | at least 0 | 1.1251 | V | ff_hot | met | schematic |
-| Clock-stop level on the slow storage ramp, which is all that bounds the storage at -5 dBm | at most 3.6 | 3.3447 | V | ss_cold | met | schematic |
-| Clock-stop level on the slow storage ramp, 30 mismatch samples | at most 3.6 | 9.99 | V | tt sample 5 | missed | schematic |
-| Clock-stop level less closing level on the slow storage ramp | at least 0 | 0.30119 | V | ff_hot | met | schematic |
-| Opening level on the slow storage ramp | at least 1.6, at most 1.8 | 1.7192 | V | ss_cold | met | schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_hot | at least 0 | 1.4116 | V | ss_hot | met | extracted rect_core, other blocks schematic |
+| LDU1 on-level on the slow ramp, ss_hot | at least 0 | 1.1303 | V | ss_hot | met | schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_cold | at least 0 | 1.5066 | V | ff_cold | met | extracted rect_core, other blocks schematic |
+| LDU1 on-level on the slow ramp, ff_cold | at least 0 | 1.1135 | V | ff_cold | met | schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_hot | at least 0 | 1.4114 | V | ff_hot | met | extracted rect_core, other blocks schematic |
+| LDU1 on-level on the slow ramp, ff_hot | at least 0 | 1.1252 | V | ff_hot | met | schematic |
+| Clock-stop level on the slow storage ramp, which is all that bounds the storage at -5 dBm | at most 3.6 | 3.3319 | V | ss_cold | met | schematic |
+| Clock-stop level on the slow storage ramp, 30 mismatch samples | at most 3.6 | 9.99 | V | tt sample 10 | missed | schematic |
+| Clock-stop level less closing level on the slow storage ramp | at least 0 | 0.30017 | V | ff_hot | met | schematic |
+| Opening level on the slow storage ramp | at least 1.6, at most 1.8 | 1.7627 | V | ss_cold | met | schematic |
 | LDU2's reference reports ready at 2.6 V after the rise from empty, the dip and the bursts | at least 1 | 1 |  | tt | met | schematic |
 | LDU2's reference reports ready, 30 mismatch samples | at least 1 | 1 |  | tt sample 1 | met | schematic |
 | Closures while the storage dips to 1.2 V and returns to 2.2 V | at most 0 | 0 |  | tt | met | schematic |
 | Closures while the storage dips to 1.2 V and returns to 2.2 V, 30 mismatch samples | at most 0 | 0 |  | tt sample 1 | met | schematic |
 | Closures while the storage returns from 1.5 V to 2.6 V | at most 0 | 0 |  | tt | met | schematic |
 | Closures while the storage returns from 1.5 V to 2.6 V, 30 mismatch samples | at most 0 | 0 |  | tt sample 1 | met | schematic |
-| Closing level, storage rising at 0.3 V/us from 2.6 V | at least 2.75, at most 3.25 | 3.2508 | V | ss_cold | missed | schematic |
-| Opening level, storage falling at 1 V/us | at least 1.6, at most 1.8 | 0 | V | ff_hot | missed | schematic |
-| Closing level of the second burst, rising at 0.3 V/us from 1.6 V after a 1 V/us fall | at least 2.75, at most 3.25 | 9.99 | V | ff_hot | missed | schematic |
-| Opening level of the second burst, falling at 1 V/us | at least 1.6, at most 1.8 | 0 | V | ff_hot | missed | schematic |
-| Clock-stop level of the second burst | at most 3.6 | 3.4259 | V | ss_cold | met | schematic |
-| Clock-stop level less closing level of the second burst | at least 0 | -6.7477 | V | ff_hot | missed | schematic |
-| Closing level of the second burst, rising at 0.3 V/us from 1.6 V after a 1 V/us fall, 30 mismatch samples | at least 2.75, at most 3.25 | 9.99 | V | tt sample 9 | missed | schematic |
-| Opening level of the second burst, falling at 1 V/us, 30 mismatch samples | at least 1.6, at most 1.8 | 0 | V | tt sample 9 | missed | schematic |
-| Clock-stop level of the second burst, 30 mismatch samples | at most 3.6 | 9.99 | V | tt sample 5 | missed | schematic |
-| Clock-stop level less closing level of the second burst, 30 mismatch samples | at least 0 | -9.99 | V | tt sample 5 | missed | schematic |
-| Closing level, storage rising at 20 mV/us from an empty storage | at least 2.75, at most 3.25 | 3.4322 | V | ss_cold | missed | schematic |
-| Opening level after the storage rising at 20 mV/us from an empty storage, falling at 1 V/us | at least 1.6, at most 1.8 | 0 | V | ff_hot | missed | schematic |
-| Clock-stop level, storage rising at 20 mV/us from an empty storage | at most 3.6 | 3.5939 | V | ss_cold | met | schematic |
-| Clock-stop level less closing level, storage rising at 20 mV/us from an empty storage | at least 0 | 0.16171 | V | ss_cold | met | schematic |
-| Closing level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at least 2.75, at most 3.25 | 3.097 | V | ss_cold | met | schematic |
-| Opening level after the storage rising at 0.1 V/us from 2.2 V, LDU2 settled, falling at 1 V/us | at least 1.6, at most 1.8 | 1.5223 | V | ff_hot | missed | schematic |
-| Clock-stop level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at most 3.6 | 3.3642 | V | ss_cold | met | schematic |
-| Clock-stop level less closing level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at least 0 | 0.26714 | V | ss_cold | met | schematic |
-| LDU2 alone, mean current with the switch open on the slow ramp (150 nA in the architecture's budgets) | at most 150 | 386.65 | nA | ff_hot | missed | schematic |
-| LDU2 alone, mean current with the switch closed on the slow ramp (150 nA and a boost of a few hundred nA in the architecture's budgets) | at most 500 | 1184 | nA | ff_hot | missed | schematic |
-| LDU2 alone, mean current with the clock stopped on the slow ramp | at most 500 | 1150.2 | nA | ff_hot | missed | schematic |
-| LDU2 alone, highest 1 us mean current on the slow ramp | at most 5 | 7.2749 | uA | ss_cold | missed | schematic |
-| LDU1 on-level on a 1 V/us rise after a 1 us dip to 0.7 V, against the slow on-level (magnitude of the difference) | at most 0.1 | 0.1833 | V | ss_hot | missed | schematic |
-| LDU1 off-level on a 0.3 V/us fall, against the slow off-level (magnitude of the difference) | at most 0.1 | 0.15027 | V | ss_cold | missed | schematic |
-| First enable on a 1 V/us rise of VRECT from 0 V, against the slow on-level (magnitude of the difference) | at most 0.1 | 0.32746 | V | ff_cold | missed | schematic |
+| Closing level, storage rising at 0.3 V/us from 2.6 V | at least 2.75, at most 3.25 | 3.2811 | V | ss_cold | missed | schematic |
+| Opening level, storage falling at 1 V/us | at least 1.6, at most 1.8 | 1.7507 | V | ff_cold | met | schematic |
+| Closing level of the second burst, rising at 0.3 V/us from 1.6 V after a 1 V/us fall | at least 2.75, at most 3.25 | 3.2446 | V | ss_cold | met | schematic |
+| Opening level of the second burst, falling at 1 V/us | at least 1.6, at most 1.8 | 1.7419 | V | ff_cold | met | schematic |
+| Clock-stop level of the second burst | at most 3.6 | 3.4739 | V | ss_cold | met | schematic |
+| Clock-stop level less closing level of the second burst | at least 0 | 0.21811 | V | ss_hot | met | schematic |
+| Closing level of the second burst, rising at 0.3 V/us from 1.6 V after a 1 V/us fall, 30 mismatch samples | at least 2.75, at most 3.25 | 9.99 | V | tt sample 4 | missed | schematic |
+| Opening level of the second burst, falling at 1 V/us, 30 mismatch samples | at least 1.6, at most 1.8 | 0 | V | tt sample 17 | missed | schematic |
+| Clock-stop level of the second burst, 30 mismatch samples | at most 3.6 | 9.99 | V | tt sample 10 | missed | schematic |
+| Clock-stop level less closing level of the second burst, 30 mismatch samples | at least 0 | -9.99 | V | tt sample 10 | missed | schematic |
+| Closing level, storage rising at 20 mV/us from an empty storage | at least 2.75, at most 3.25 | 3.4147 | V | ss_cold | missed | schematic |
+| Opening level after the storage rising at 20 mV/us from an empty storage, falling at 1 V/us | at least 1.6, at most 1.8 | 1.7776 | V | ss_cold | met | schematic |
+| Clock-stop level, storage rising at 20 mV/us from an empty storage | at most 3.6 | 3.5697 | V | ss_cold | met | schematic |
+| Clock-stop level less closing level, storage rising at 20 mV/us from an empty storage | at least 0 | 0.15499 | V | ss_cold | met | schematic |
+| Closing level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at least 2.75, at most 3.25 | 3.089 | V | ss_cold | met | schematic |
+| Opening level after the storage rising at 0.1 V/us from 2.2 V, LDU2 settled, falling at 1 V/us | at least 1.6, at most 1.8 | 1.7508 | V | ff_cold | met | schematic |
+| Clock-stop level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at most 3.6 | 3.3598 | V | ss_cold | met | schematic |
+| Clock-stop level less closing level, storage rising at 0.1 V/us from 2.2 V, LDU2 settled | at least 0 | 0.26973 | V | ss_hot | met | schematic |
+| LDU2 alone, mean current with the switch open on the slow ramp (150 nA in the architecture's budgets) | at most 150 | 386.95 | nA | ff_hot | missed | schematic |
+| LDU2 alone, mean current with the switch closed on the slow ramp (150 nA and a boost of a few hundred nA in the architecture's budgets) | at most 500 | 1185 | nA | ff_hot | missed | schematic |
+| LDU2 alone, mean current with the clock stopped on the slow ramp | at most 500 | 1150.3 | nA | ff_hot | missed | schematic |
+| LDU2 alone, highest 1 us mean current on the slow ramp | at most 5 | 7.344 | uA | ss_cold | missed | schematic |
+| LDU1 on-level on a 1 V/us rise after a 1 us dip to 0.7 V, against the slow on-level (magnitude of the difference) | at most 0.1 | 0.18358 | V | ss_hot | missed | schematic |
+| LDU1 off-level on a 0.3 V/us fall, against the slow off-level (magnitude of the difference) | at most 0.1 | 0.14097 | V | ss_cold | missed | schematic |
+| First enable on a 1 V/us rise of VRECT from 0 V, against the slow on-level (magnitude of the difference) | at most 0.1 | 0.32653 | V | ff_cold | missed | schematic |
 | Pump enables while the rectifier output ramps from 0 to 0.95 V in 10 us and holds, between the two ramps of the start-up row | at most 0 | 0 |  | tt | met | schematic |
-| LDU1 reference ready (NRDY low, VREF within 10 mV of its settled value) after VRECT passes 0.8 V, worse of the 1 us and 100 us ramps | at most 1 | 1.8119 | us | ss_hot | missed | schematic |
+| LDU1 reference ready (NRDY low, VREF within 10 mV of its settled value) after VRECT passes 0.8 V, worse of the 1 us and 100 us ramps | at most 1 | 1.8077 | us | ss_hot | missed | schematic |
 
 ## Levels over the corners
 
@@ -115,16 +115,16 @@ Slow-ramp levels from `ldu1_levels`, `ldu2_levels` and `ldu2_startup` in the sam
 
 | Level (V) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| LDU1 on | 1.123 | 1.121 | 1.13 | 1.113 | 1.125 |
-| LDU2 close, static | 2.987 | 3.023 | 2.986 | 2.978 | 2.947 |
-| LDU2 open | 1.709 | 1.719 | 1.696 | 1.718 | 1.707 |
-| LDU2 clock stop | 3.303 | 3.345 | 3.302 | 3.291 | 3.257 |
+| LDU1 on | 1.122 | 1.121 | 1.13 | 1.114 | 1.125 |
+| LDU2 close, static | 2.987 | 3.023 | 2.986 | 2.978 | 2.948 |
+| LDU2 open | 1.747 | 1.763 | 1.742 | 1.748 | 1.74 |
+| LDU2 clock stop | 3.293 | 3.332 | 3.29 | 3.284 | 3.25 |
 
 ![LDU levels over the corners](datasheet/levels.png)
 
 ## Rectifier
 
-PCE with VRECT held at 1.0 V against available power, extracted core (`make records`, `pce_sweep` at commit ed5e2a7):
+PCE with VRECT held at 1.0 V against available power, extracted core (`make records`, `pce_sweep` at commit 91871b0):
 
 | Corner | -14 dBm | -12 dBm | -10 dBm | -8 dBm | -5 dBm |
 |---|---|---|---|---|---|
@@ -134,55 +134,63 @@ PCE with VRECT held at 1.0 V against available power, extracted core (`make reco
 
 ![PCE against power](datasheet/pce.png)
 
-The reservoir's level with the pump off, where the core's current meets the idle load's, from the model's tables (`make model` at commit e4873ca, block simulations with the extracted core):
+The reservoir's level with the pump off, where the core's current meets the idle load's, from the model's tables (`make model` at commit 91871b0, block simulations with the extracted core):
 
 ![Reservoir against power](datasheet/reservoir.png)
 
 ## Whole circuit
 
-The `system` bench at tt in the sign-off run at commit 8cf664b: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
+The `system` bench at tt in the sign-off run at commit cf37ebf: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
 
 ![Burst at tt](datasheet/burst_tt.png)
 
 ## System timing from the model
 
-From `make model` at commit e4873ca, with the 100 nF storage, each corner's tables from that corner's block simulations. The first burst is counted from an empty storage with the field switched on at time zero, and the period is the time between the first two closings. The core's tables come from an up and down VRECT sweep, which reads low near the on-level at low power, so the figures at -14 and -13 dBm are pessimistic by an amount that was not measured at every corner.
+From `make model` at commit 91871b0, with the 100 nF storage, each corner's tables from that corner's block simulations. The first burst is counted from an empty storage with the field switched on at time zero, and the period is the time between the first two closings. The core's table comes from a VRECT staircase with each level held 0.45 us. At ss_cold and -14 dBm that read within 2% of a level held for 8 us, but at -18 dBm the core's stage nodes were still settling after 8 us, so the model's figures below -14 dBm are less certain.
 
 | Corner | Power (dBm) | First burst (ms) | Burst period (ms) |
 |---|---|---|---|
-| tt | -14 | 446.7 | 309.9 |
-| tt | -13 | 269.4 | 172.5 |
-| tt | -12 | 204.6 | 128.4 |
-| tt | -11 | 166.5 | 105.5 |
-| tt | -10 | 140.9 | 91.62 |
-| tt | -9 | 116.5 | 80.16 |
-| tt | -8 | 99.89 | 73.68 |
-| tt | -7 | 87.78 | 70.23 |
-| tt | -6 | 77.98 | 68.88 |
-| tt | -5 | 72.45 | 70.37 |
-| ss_hot | -14 | none in 1 s | none in 1 s |
-| ss_hot | -13 | none in 1 s | none in 1 s |
-| ss_hot | -12 | 388 | 278.2 |
-| ss_hot | -11 | 261.4 | 188 |
-| ss_hot | -10 | 212.2 | 149.9 |
-| ss_hot | -9 | 173.6 | 123.7 |
-| ss_hot | -8 | 148.5 | 108 |
-| ss_hot | -7 | 130.9 | 97.61 |
-| ss_hot | -6 | 117 | 91.03 |
-| ss_hot | -5 | 107.2 | 86.59 |
-| ff_hot | -14 | none in 1 s | none in 1 s |
-| ff_hot | -13 | 576.6 | 307.5 |
-| ff_hot | -12 | 369 | 193.9 |
-| ff_hot | -11 | 270.6 | 132.9 |
-| ff_hot | -10 | 199.9 | 105.8 |
-| ff_hot | -9 | 150.7 | 93.12 |
-| ff_hot | -8 | 127.1 | 81.74 |
-| ff_hot | -7 | 110.6 | 74.09 |
-| ff_hot | -6 | 96.39 | 67.91 |
-| ff_hot | -5 | 84.99 | 64.19 |
+| tt | -14 | 350.3 | 180.9 |
+| tt | -13 | 255.8 | 139.5 |
+| tt | -12 | 203.9 | 113.6 |
+| tt | -11 | 167.2 | 97.49 |
+| tt | -10 | 141.6 | 86.67 |
+| tt | -9 | 116.5 | 76.46 |
+| tt | -8 | 99.65 | 70.47 |
+| tt | -7 | 87.68 | 67.15 |
+| tt | -6 | 80.13 | 65.98 |
+| tt | -5 | 74.64 | 65.72 |
+| ss_cold | -14 | none in 1 s | none in 1 s |
+| ss_cold | -13 | none in 1 s | none in 1 s |
+| ss_cold | -12 | none in 1 s | none in 1 s |
+| ss_cold | -11 | 253.2 | 179.2 |
+| ss_cold | -10 | 180.3 | 123.6 |
+| ss_cold | -9 | 136.4 | 96.07 |
+| ss_cold | -8 | 113.1 | 83.98 |
+| ss_cold | -7 | 97.47 | 77.53 |
+| ss_cold | -6 | 87.34 | 74.77 |
+| ss_cold | -5 | 81.83 | 74.78 |
+| ss_hot | -14 | 539.2 | 287.9 |
+| ss_hot | -13 | 367.1 | 190.7 |
+| ss_hot | -12 | 263.9 | 151.2 |
+| ss_hot | -11 | 204 | 122 |
+| ss_hot | -10 | 169.3 | 105 |
+| ss_hot | -9 | 135.4 | 90.18 |
+| ss_hot | -8 | 113.3 | 81.25 |
+| ss_hot | -7 | 98.82 | 76.27 |
+| ss_hot | -6 | 88.74 | 73.48 |
+| ss_hot | -5 | 81.64 | 72.27 |
+| ff_hot | -14 | 925.7 | none in 1 s |
+| ff_hot | -13 | 535.1 | 271.1 |
+| ff_hot | -12 | 369 | 187.2 |
+| ff_hot | -11 | 302.5 | 150.7 |
+| ff_hot | -10 | 233.1 | 106.7 |
+| ff_hot | -9 | 173.5 | 93.9 |
+| ff_hot | -8 | 139 | 83.48 |
+| ff_hot | -7 | 120.9 | 74.45 |
+| ff_hot | -6 | 106.1 | 68.98 |
+| ff_hot | -5 | 94.66 | 64.91 |
 
-
-At ss_cold the model records failed, so this corner has no model figures: the model bench failed at ss_cold: characterise: LDU1 off delay, VRECT falling at 0.3 V/us from 0.89 to 0.6 V with the pump running: no fall through 0 between 4.131e-05 and 4.27767e-05 s
 
 ![Time to the first burst](datasheet/first_burst.png)
 
@@ -190,16 +198,17 @@ At -14 dBm from a storage at 2.9 V (model, 100 nF):
 
 | Corner | Storage at start (V) | Storage at end (V) | Run (ms) |
 |---|---|---|---|
-| tt | 2.900 | 2.912 | 5 |
-| ss_hot | 2.900 | 2.889 | 5 |
-| ff_hot | 2.900 | 2.905 | 5 |
+| tt | 2.900 | 2.930 | 5 |
+| ss_cold | 2.900 | 2.901 | 5 |
+| ss_hot | 2.900 | 2.920 | 5 |
+| ff_hot | 2.900 | 2.910 | 5 |
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit 8cf664b |
-| all other blocks | 36856 | estimate: the sum of their devices' own areas from the schematics, with no wiring or spacing |
+| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit cf37ebf |
+| all other blocks | 37085 | estimate: the sum of their devices' own areas from the schematics, with no wiring or spacing |
 
 ![rect_core layout](rect_core_layout.png)
 
