@@ -329,10 +329,9 @@ found. These misses stay in the open items.
 First burst from an empty storage
 ---------------------------------
 
-``make first_burst`` at commit 55a3830: the whole circuit at -10 dBm for 30 us with the 10 pF storage
-empty, at tt, ss_cold and ff_hot, on the extracted core. Each run took about 100 CPU minutes. This
-commit has the earlier LDU1 and LDU2, before the start-up feed of LDU1's reference and before LDU2's
-closing level was raised.
+``make first_burst`` with the circuits of commit 4743a51 (LDU1's lvt EN driver and LDU2's open lead):
+the whole circuit at -10 dBm for 30 us with the 10 pF storage empty, at tt, ss_cold and ff_hot, on the
+extracted core, at 32 points per RF period. Each run took about 80 to 90 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -345,33 +344,35 @@ closing level was raised.
      - Highest storage
      - Closure
    * - tt
-     - 1.71 us
-     - 1.567 V
-     - 2.699 V
-     - 3.375 V
-     - 3.376 V
+     - 1.72 us
+     - 1.558 V
+     - 2.703 V
+     - 3.272 V
+     - 3.273 V
      - none
    * - ss_cold
-     - 2.13 us
-     - 1.254 V
-     - 2.559 V
-     - 3.101 V
-     - 3.101 V
+     - 2.15 us
+     - 1.245 V
+     - 2.536 V
+     - 3.115 V
+     - 3.115 V
      - none
    * - ff_hot
-     - 1.41 us
-     - 1.485 V
-     - 2.434 V
-     - 2.939 V
-     - 3.071 V
+     - 1.53 us
+     - 1.486 V
+     - 2.403 V
+     - 2.942 V
+     - 3.104 V
      - none
 
-No corner delivered a burst: VOUT stayed below 3 mV throughout. At tt the storage passed the closing
-and stop levels with the switch open and the clock running, and at ff_hot it peaked at 3.07 V and then
-fell with the switch open. This is LDU2's late closing when the storage rises from 0 V, which
-``ldu2_levels`` holds as its ``ldu2_zero_*`` rows. The bench's closure flag read a closure at 1.00 V
-at ss_cold, 8.15 us into the run, where SWN lags the storage before LDU2 is ready and VOUT never rose,
-so its ``v_close`` figure there is not a burst. The run at tt is plotted in ``doc/first_burst_tt.png``.
+No corner delivered a burst: VOUT stayed below 3 mV throughout. At tt the storage passed LDU2's closing
+level with the switch open and ended 20 mV under the stop level, and at ff_hot it peaked at 3.10 V and
+then fell with the switch open. At every corner the storage paused near 2.7 V for several microseconds
+before rising on, which was not looked into. This is LDU2's late closing when the storage rises from 0 V,
+which ``ldu2_levels`` holds as its ``ldu2_zero_close`` row; the storage here rises at 60 to 120 mV/us,
+faster than that row's 20 mV/us. The bench's closure flag read a closure at 1.00 V at ss_cold, 8.22 us
+into the run, where SWN lags the storage before LDU2 is ready and VOUT never rose, so its ``v_close``
+figure there is not a burst. The run at tt is plotted in ``doc/first_burst_tt.png``.
 
 .. image:: first_burst_tt.png
 
