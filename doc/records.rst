@@ -369,7 +369,7 @@ No corner delivered a burst: VOUT stayed below 3 mV throughout. At tt the storag
 level with the switch open and ended 20 mV under the stop level, and at ff_hot it peaked at 3.10 V and
 then fell with the switch open. At every corner the storage paused near 2.7 V for several microseconds
 before rising on, which was not looked into. This is LDU2's late closing when the storage rises from 0 V,
-which ``ldu2_levels`` holds as its ``ldu2_zero_close`` row; the storage here rises at 60 to 120 mV/us,
+which ``ldu2_levels`` holds as its ``ldu2_zero_close`` row; the storage here rises at about 0.1 V/us,
 faster than that row's 20 mV/us. The bench's closure flag read a closure at 1.00 V at ss_cold, 8.22 us
 into the run, where SWN lags the storage before LDU2 is ready and VOUT never rose, so its ``v_close``
 figure there is not a burst. The run at tt is plotted in ``doc/first_burst_tt.png``.
