@@ -145,7 +145,10 @@ The fresh-clone CI run took 28.3 minutes of wall time on 8 cores (1700 s), again
 aims at. Three recorded whole-circuit runs of the design records were left running beside it at the
 lowest scheduling priority, which took a few minutes of CPU between them. The whole-circuit runs
 started 8.5 minutes in, after the rows ahead of them, and the last ended at 26.2 minutes; the two
-planted faults of gotjoule then took 2.1 minutes. Earlier fresh-clone runs took 25.9 minutes (commit
+planted faults of gotjoule then took 2.1 minutes. A second fresh-clone run, of commit bee15ed (which
+changes only documents and the wording of pending reasons), ran alone and took 25.2 minutes (1513 s),
+with the same figures and verdicts; its slowest runs were `sensitivity` at 15.9 minutes, `system` at
+14.7, `clamp` at 5.2 and `model` at 2.0 (203 CPU s). Earlier fresh-clone runs took 25.9 minutes (commit
 8cf664b) and 26.5 minutes (commit 58ada77), before the model bench read its core table on held steps
 and its lowest pump row for longer. Every bench's time-out is at least four times its run time in that
 run (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30). The whole-circuit and clamp
