@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test unit signoff corners mc matching records discontinuous crossings first_burst layout model datasheet clean
+.PHONY: typ test unit signoff corners mc matching records discontinuous balance crossings first_burst layout model datasheet clean
 
 # Whole circuit at typical
 typ: layout
@@ -66,6 +66,15 @@ records: layout
 # Whole circuit at -14 dBm, storage from 0 V and from 2.9 V, one ngspice a run
 discontinuous: layout
 	$(RECORDS) discontinuous_empty discontinuous_full --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 8
+
+# Net charging current at -14 dBm just under the closing level, each corner at its own level
+balance: layout
+	@mkdir -p build
+	for corner in $(CORNERS); do \
+	  $(RECORDS) storage_balance_$$corner --corner $$corner --samples 0 --out build/balance/$$corner \
+	    > build/balance_$$corner.log 2>&1 & \
+	done; wait
+	@for corner in $(CORNERS); do head -n 1 build/balance_$$corner.log; done
 
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: layout
