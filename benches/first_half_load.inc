@@ -8,7 +8,10 @@
 xldu1 VRECT EN IBIAS VSS ldu1
 xreplica VRECT EN VSS en_replica
 xvco VRECT VSS VSS IBIAS CK CKB VSS vco
-xpump VRECT CK CKB VSTORE VSS pump
+xpump PUMP_VRECT CK CKB VSTORE VSS pump
+
+* meter for the stopped pump's share of VRECT's current
+vpump_meter VRECT PUMP_VRECT 0
 
 * wire loads as in the top level
 cwire_en EN VSS 5f

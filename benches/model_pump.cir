@@ -8,7 +8,10 @@ vrect_meter RESERVOIR VRECT 0
 
 xldu1 VRECT EN IBIAS 0 ldu1
 xvco VRECT EN STOP IBIAS CK CKB 0 vco
-xpump VRECT CK CKB VSTORE 0 pump
+xpump PUMP_VRECT CK CKB VSTORE 0 pump
+
+* meter for the pump's own share of VRECT's current
+vpump_meter VRECT PUMP_VRECT 0
 
 * STOP through 10 kohm, as from LDU2's output stage
 rstop stop_force STOP 10k

@@ -80,7 +80,9 @@ values outside its VRECT range and above its highest power. Below the lowest tab
 with the power in watts and reaches zero at -200 dBm. It goes negative where the clamp draws more than the
 stages give. ``i_first_half`` is the idle table while EN is low, the pump's input table while the clock
 runs, and the stopped table while EN is high with the clock stopped. The stopped table also covers the
-VCO's start after EN, because the pump does not switch before its first clock edge.
+VCO's start after EN, because the pump does not switch before its first clock edge. Whenever the clock
+is at rest, the pump's rest current is added to the idle or stopped table, so the charge that the storage
+feeds back through the pump goes into the reservoir.
 
 The storage and the MCU supply are:
 
@@ -90,8 +92,8 @@ The storage and the MCU supply are:
    C_L dVOUT/dt   = i_switch - VOUT / R_L
    i_switch       = (VSTORE - VOUT) / R_switch    while the switch is closed, else 0
 
-``i_pump`` is the pump's output table while the clock runs and zero otherwise. ``i_ldu2`` is LDU2's
-current in the switch state it is in, as measured at 2.9 V open and 3.0 V closed.
+``i_pump`` is the pump's output table while the clock runs and the rest table otherwise. ``i_ldu2`` is
+LDU2's current in the switch state it is in, as measured at 2.9 V open and 3.0 V closed.
 
 A load cannot draw from an empty node, so every current that the reservoir or the storage supplies fades
 out linearly over its last 50 mV. Without that, an empty node would be driven below 0 V.
@@ -205,12 +207,16 @@ ascends.
    * - ``reservoir_capacitance``
      - the reservoir
    * - ``idle_current``
-     - the first half's current with the pump off, against ``idle_vrect``
+     - the first half's own current with the pump off, the resting pump excluded, against ``idle_vrect``
    * - ``pump_input``, ``pump_output``
      - the first half's current from VRECT and the pump's current into VSTORE with the clock running,
        against ``pump_vrect`` and ``pump_vstore``
    * - ``stopped_current``
-     - the first half's current with EN high and the clock stopped, against ``pump_vrect``
+     - the first half's own current with EN high and the clock stopped, the resting pump excluded,
+       against ``pump_vrect``
+   * - ``rest_current``
+     - the resting pump's current into VSTORE against ``rest_vrect`` and ``rest_vstore``, negative where
+       the storage feeds VRECT
    * - ``ldu1_v_*``, ``ldu2_v_*``
      - the levels of the latencies table
    * - ``ldu1_ready_time``, ``ldu1_on_delay``, ``ldu1_off_delay``, ``vco_start_time``, ``ldu2_*_delay``
@@ -234,6 +240,13 @@ at low power. At -18 dBm the stage nodes settle over many microseconds, so the t
 the least certain. The pump's table holds each storage column for 1 us, and for 3 us in its lowest
 row, 0.06 V above LDU1's off-level, where the clock runs at about 1 MHz at ss_cold.
 
+The rest table is the current through the pump's eight diodes with the VCO disabled. At ff_hot about
+150 nA flows back from a 2.9 V storage into a reservoir at 0.8 V, against 2 nA at tt. It is read from DC
+operating points, one sweep of the storage from 0 to 3.6 V in 0.2 V steps at each of seven VRECT levels,
+because the 0.6 pF stage nodes would take far longer to settle on the picoamps of the slow corners than a
+transient can run. The idle and pump benches meter the pump's share of VRECT's current and leave it out
+of the idle and stopped tables, so the model counts it once.
+
 Testbench
 ---------
 
@@ -249,6 +262,8 @@ status if the switch has not closed within 1 ms.
 
 * no output is unknown from time zero, through an input that is not a number, a stretch at -200 dBm and
   the field's return;
+* an input that is not a number charges nothing, so VRECT rises by no more than the rest table's largest
+  back current can lift the reservoir in 10 us;
 * EN rises one on-delay after VRECT crosses the on-level, or after the reference is ready if that comes
   later, and falls one off-delay after VRECT crosses the off-level;
 * the switch closes one closing delay after VSTORE crosses the closing level, and the clock has not
@@ -256,7 +271,9 @@ status if the switch has not closed within 1 ms.
 * the switch opens one opening delay after VSTORE crosses the opening level;
 * STOP rises one stop delay after VSTORE crosses the stop level, and the clock stops with it;
 * 1 dB below the sensitivity that the tables give, VRECT never reaches the on-level and no burst comes
-  in 20 ms with 100 nF.
+  in 20 ms with 100 nF;
+* with no field and the whole rest table set to -0.1 uA, a 100 pF storage falls at exactly that current
+  and LDU2's over its capacitance, to within 1% of the rest current.
 
 A level is held to 1 mV, the most that a step moves VSTORE (VRECT's steps end on the LDU1 levels), and a
 time to 0.5 ns, the shortest step. The
@@ -276,8 +293,10 @@ the test. A constant 1 uA into the 20 pF reservoir reaches the 1.1 V on-level at
 exactly one on-delay later. The pump's 1 uA lifts the 10 pF storage from 2.9 to 3.0 V in 1 us, and the
 switch closes at 23.7 us and 3.01 V. The tests also cover the interpolation in dBm, the scaling below the
 table, a late reference, LDU2's current and the burst's decay through the switch and the MCU. A pump with
-its sign swapped never closes, and two altered copies of the model (a late EN and a switch that closes at
-the stop level) must fail the checks. Both scenarios pass on the round set. A missing include and a
+its sign swapped never closes, and five altered copies of the model (a late EN, a switch that closes at
+the stop level, and a rest current left out, doubled or with its sign swapped) must fail the checks. With
+0.1 uA fed back from the storage through the resting pump, VRECT reaches the on-level at 20 us and the
+switch closes at 23.76 us and 3.01 V. Both scenarios pass on the round set. A missing include and a
 garbled one must fail to compile, and a descending axis must stop the run. An unconnected power input
 must charge nothing, and a power that does not parse must fail the figures scenario. A test that cannot
 find ``iverilog`` fails. The tests need Icarus 13, since Icarus 12 cannot initialise the include's

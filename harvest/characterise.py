@@ -40,6 +40,17 @@ PUMP_LOW_HOLD = 3.0e-6
 IDLE_POINTS = 10
 IDLE_HOLD = 4e-6
 
+# The rest current follows VSTORE less VRECT. It flows forward into an empty storage and back from a full
+# one, so the columns span the storage's whole range. At 0.2 V apart the forward current grows by about
+# three times at most from one column to the next. The rows are closest around LDU1's levels, where the
+# clock rests for most of every cycle at low power.
+REST_VRECT = [0.0, 0.4, 0.8, 1.0, 1.2, 1.5, 1.8]
+REST_STORE_STEP = 0.2
+REST_VSTORE = [round(REST_STORE_STEP * k, 3) for k in range(19)]
+
+# ngspice's name for the scale of a DC sweep of a voltage source
+SWEEP_SCALE = "v-sweep"
+
 
 class SimulationError(RuntimeError):
     """ngspice did not finish a deck."""
@@ -110,6 +121,16 @@ class Bench:
             SPICEINIT + f"setcs sourcepath = ( $sourcepath '{Path.cwd()}' )\n")
 
     def run(self, name, title, lines, circuit, vectors, step, stop, klu=False):
+        """A transient from 0 to stop, with the waveforms against time."""
+        return self._simulate(name, title, lines, circuit, vectors, f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+                              "time", stop, klu)
+
+    def sweep(self, name, title, lines, circuit, vectors, source, start, stop, step):
+        """DC operating points with one voltage source swept from start to stop."""
+        return self._simulate(name, title, lines, circuit, vectors,
+                              f"dc {source} {start:.6g} {stop:.6g} {step:.6g}", SWEEP_SCALE, stop)
+
+    def _simulate(self, name, title, lines, circuit, vectors, analysis, scale, end, klu=False):
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         waveform = self.folder / f"{name}.txt"
@@ -124,7 +145,7 @@ class Bench:
             "set num_threads=1",
             *(["option klu"] if klu else []),
             "save " + " ".join(vectors),
-            f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
+            analysis,
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {waveform.name} " + " ".join(vectors),
@@ -150,9 +171,9 @@ class Bench:
         for marker in ("Error", "error:", "simulation(s) aborted", "Timestep too small"):
             if marker in text:
                 raise SimulationError(f"{deck}: ngspice reported '{marker}', see {log}")
-        columns = read_vectors(waveform, vectors)
-        if columns["time"][-1] < stop * (1 - 1e-6):
-            raise SimulationError(f"{deck}: the run stopped at {columns['time'][-1]:.6g} s of {stop:.6g} s")
+        columns = read_vectors(waveform, vectors, scale)
+        if columns[scale][-1] < end - 1e-6 * abs(end):
+            raise SimulationError(f"{deck}: the run stopped at {scale} {columns[scale][-1]:.6g} of {end:.6g}")
         return columns
 
 
@@ -173,6 +194,16 @@ def relative(a, b, scale=0.5):
 def clock_edges(times, clock, supply, start, stop):
     """Rising edges of a clock through half of its supply between start and stop."""
     return crossings(times, relative(clock, supply), 0.0, "rise", start, stop)
+
+
+def own_current(rect_meter, pump_meter):
+    """VRECT's current less the resting pump's, which the model adds from the rest table.
+
+    ngspice reads a source's current from its + node through it to its - node. The benches' meters are
+    placed so that VRECT's reads positive into the first half, and the pump's, at its VRECT pin, positive
+    from VRECT into the pump.
+    """
+    return [a - b for a, b in zip(rect_meter, pump_meter)]
 
 
 def whole_period_mean(times, values, edges, start, stop):
@@ -274,8 +305,9 @@ def characterise_idle(bench, v_on):
     drive.hold(0.1e-6)
     wave = bench.run("idle", "first half with the pump off, VRECT in steps",
                      [f"vforce rect_force 0 {drive.pwl()}"], "benches/model_idle.cir",
-                     ["v(VRECT)", "v(xload.EN)", "i(vmeter)"], 20e-9, drive.time)
-    t, i = wave["time"], wave["i(vmeter)"]
+                     ["v(VRECT)", "v(xload.EN)", "i(vmeter)", "i(v.xload.vpump_meter)"], 20e-9, drive.time)
+    t = wave["time"]
+    i = own_current(wave["i(vmeter)"], wave["i(v.xload.vpump_meter)"])
     # EN counts only once VRECT could drive the VCO
     enable = [e - 0.5 * v - 0.2 for e, v in zip(wave["v(xload.EN)"], wave["v(VRECT)"])]
     if max(enable) > 0:
@@ -316,7 +348,7 @@ def characterise_pump(bench, v_on, v_off):
     lines = [f"vrect_force rect_force 0 {rect.pwl()}",
              f"vstore_force store_force 0 {store.pwl()}",
              f"vstop_force stop_force 0 {stop.pwl()}"]
-    vectors = ["v(VRECT)", "v(EN)", "v(CK)", "i(vrect_meter)", "i(vstore_meter)"]
+    vectors = ["v(VRECT)", "v(EN)", "v(CK)", "i(vrect_meter)", "i(vstore_meter)", "i(vpump_meter)"]
     wave = bench.run("pump", "first half with EN high: VCO and pump into a held storage", lines,
                      "benches/model_pump.cir", vectors, 2e-9, rect.time)
     t, v = wave["time"], wave["v(VRECT)"]
@@ -340,6 +372,8 @@ def characterise_pump(bench, v_on, v_off):
         if any(a <= edge <= b for edge in edges):
             raise MeasurementError(f"the clock ran with STOP high at VRECT {row} V")
 
+    # The pump's share is read at its VRECT pin. The storage steps up to 3.6 V just before each stopped
+    # window, and the stage nodes are still charging from both ends there.
     pump_input, pump_output, stopped = [], [], []
     with reading("pump currents"):
         for row in rows:
@@ -347,10 +381,28 @@ def characterise_pump(bench, v_on, v_off):
                                for c in PUMP_VSTORE])
             pump_output.append([whole_period_mean(t, wave["i(vstore_meter)"], edges, *windows[(row, c)])
                                 for c in PUMP_VSTORE])
-            stopped.append(mean(t, wave["i(vrect_meter)"], *windows[(row, "stopped")]))
+            stopped.append(mean(t, own_current(wave["i(vrect_meter)"], wave["i(vpump_meter)"]),
+                                *windows[(row, "stopped")]))
     return {"pump_vrect": rows, "pump_vstore": PUMP_VSTORE, "pump_input": pump_input,
             "pump_output": pump_output, "stopped_current": stopped, "ldu1_on_delay": on_delay,
             "ldu1_off_delay": off_delay, "vco_start_time": later[0] - t_enable}
+
+
+# pump with its clock at rest
+def rest_row(bench, row):
+    """The resting pump's current into the storage at one VRECT, from DC operating points.
+
+    The 0.6 pF stage nodes settle far too slowly on the picoamps of the slow corners for a transient.
+    """
+    name = f"pump_rest_{row:.1f}".replace(".", "p")
+    wave = bench.sweep(name, f"pump at rest, VRECT {row} V, storage swept",
+                       [f"vrect_force VRECT 0 {row}", "vstore_force store_force 0 0"],
+                       "benches/model_pump_rest.cir", ["i(vstore_meter)"], "vstore_force", REST_VSTORE[0],
+                       REST_VSTORE[-1], REST_STORE_STEP)
+    swept = wave[SWEEP_SCALE]
+    if len(swept) != len(REST_VSTORE) or any(abs(a - b) > 1e-6 for a, b in zip(swept, REST_VSTORE)):
+        raise MeasurementError(f"pump at rest, VRECT {row} V: swept {swept}, expected {REST_VSTORE}")
+    return wave["i(vstore_meter)"]
 
 
 # LDU2 and the switch
@@ -466,10 +518,13 @@ def characterise(bench, jobs=1):
         tables = dict(ldu1.result())
         others.append(pool.submit(characterise_idle, bench, tables["ldu1_v_on"]))
         others.append(pool.submit(characterise_pump, bench, tables["ldu1_v_on"], tables["ldu1_v_off"]))
+        rest = [pool.submit(rest_row, bench, row) for row in REST_VRECT]
         for future in others:
             tables.update(future.result())
         tables.update({"core_power_dbm": CORE_POWERS, "core_vrect": CORE_VRECT,
                        "core_current": [row.result() for row in rows]})
+        tables.update({"rest_vrect": REST_VRECT, "rest_vstore": REST_VSTORE,
+                       "rest_current": [row.result() for row in rest]})
     return tables
 
 

@@ -9,10 +9,11 @@ class MeasurementError(RuntimeError):
     """A waveform that is missing or garbled, or an event that never happens."""
 
 
-def read_vectors(path, names):
+def read_vectors(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of lists.
 
-    The header must name exactly `names` after the time column, in that order.
+    The header must name exactly `names` after the scale column, in that order. The scale is time for a
+    transient and v-sweep for a DC sweep of a voltage source, and it must increase.
     """
     path = Path(path)
     if not path.is_file():
@@ -21,7 +22,7 @@ def read_vectors(path, names):
     if not lines:
         raise MeasurementError(f"{path}: empty waveform")
     header = lines[0].split()
-    expected = ["time", *names]
+    expected = [scale, *names]
     if [name.lower() for name in header] != [name.lower() for name in expected]:
         raise MeasurementError(f"{path}: columns {header}, expected {expected}")
 
@@ -38,12 +39,12 @@ def read_vectors(path, names):
             raise MeasurementError(f"{path}:{number}: not a number: {line!r}") from None
         if not all(math.isfinite(value) for value in row):
             raise MeasurementError(f"{path}:{number}: non-finite sample")
-        times = columns["time"]
-        if times and row[0] <= times[-1]:
-            raise MeasurementError(f"{path}:{number}: time does not increase")
+        points = columns[scale]
+        if points and row[0] <= points[-1]:
+            raise MeasurementError(f"{path}:{number}: {scale} does not increase")
         for name, value in zip(expected, row):
             columns[name].append(value)
-    if len(columns["time"]) < 2:
+    if len(columns[scale]) < 2:
         raise MeasurementError(f"{path}: fewer than two samples")
     return columns
 

@@ -17,6 +17,9 @@ AXES = {
     "pump_input": ("PUMP_RECT_POINTS", "PUMP_STORE_POINTS"),
     "pump_output": ("PUMP_RECT_POINTS", "PUMP_STORE_POINTS"),
     "stopped_current": ("PUMP_RECT_POINTS",),
+    "rest_vrect": ("REST_RECT_POINTS",),
+    "rest_vstore": ("REST_STORE_POINTS",),
+    "rest_current": ("REST_RECT_POINTS", "REST_STORE_POINTS"),
 }
 
 # sizes, each from the axis that defines it
@@ -26,6 +29,8 @@ SIZES = {
     "IDLE_POINTS": "idle_vrect",
     "PUMP_RECT_POINTS": "pump_vrect",
     "PUMP_STORE_POINTS": "pump_vstore",
+    "REST_RECT_POINTS": "rest_vrect",
+    "REST_STORE_POINTS": "rest_vstore",
 }
 
 SCALARS = [
@@ -41,12 +46,16 @@ GROUPS = [
     ("core: mean output current into VRECT against VRECT, at each available power (dBm), clamp included",
      ["CORE_POWERS", "CORE_POINTS", "core_power_dbm", "core_vrect", "core_current"]),
     ("reservoir capacitance", ["reservoir_capacitance"]),
-    ("first half with the pump off, LDU1 settled with EN low: current from VRECT",
+    ("first half with the pump off, LDU1 settled with EN low: current from VRECT, the resting pump's excluded",
      ["IDLE_POINTS", "idle_vrect", "idle_current"]),
     ("pump running with the VCO: current from VRECT into the whole first half and mean current into "
      "VSTORE, against VRECT (rows) and VSTORE (columns)",
      ["PUMP_RECT_POINTS", "PUMP_STORE_POINTS", "pump_vrect", "pump_vstore", "pump_input", "pump_output"]),
-    ("first half with EN and STOP high: current from VRECT, on pump_vrect", ["stopped_current"]),
+    ("first half with EN and STOP high: current from VRECT, the resting pump's excluded, on pump_vrect",
+     ["stopped_current"]),
+    ("pump with its clock at rest, from DC operating points: current into VSTORE against VRECT (rows) and "
+     "VSTORE (columns), negative where the storage feeds the chain back into VRECT",
+     ["REST_RECT_POINTS", "REST_STORE_POINTS", "rest_vrect", "rest_vstore", "rest_current"]),
     ("LDU1 and the VCO",
      ["ldu1_v_on", "ldu1_v_off", "ldu1_v_ready", "ldu1_ready_time", "ldu1_on_delay", "ldu1_off_delay",
       "vco_start_time"]),
@@ -56,7 +65,8 @@ GROUPS = [
       "switch_resistance"]),
 ]
 
-AXIS_TABLES = {"core_power_dbm", "core_vrect", "idle_vrect", "pump_vrect", "pump_vstore"}
+AXIS_TABLES = {"core_power_dbm", "core_vrect", "idle_vrect", "pump_vrect", "pump_vstore", "rest_vrect",
+               "rest_vstore"}
 
 
 class ParamsError(ValueError):

@@ -64,7 +64,7 @@ module gotjoule #(
   // Table lookup. Each search finds the segment that holds x, the end segments taking whatever lies
   // beyond them, and the position within it is clamped, so a table holds its edge values outside.
   // A search starts from the segment it found last, since the nodes move little between steps.
-  int core_i = 0, core_j = 0, idle_j = 0, pump_i = 0, pump_j = 0;
+  int core_i = 0, core_j = 0, idle_j = 0, pump_i = 0, pump_j = 0, rest_i = 0, rest_j = 0;
 
   function real watts(input real dbm);
     return 1e-3 * 10.0 ** (dbm / 10.0);
@@ -157,12 +157,43 @@ module gotjoule #(
                                : (1.0 - along_r) * lower + along_r * upper;
   endfunction
 
+  // Pump with its clock at rest, bilinear in VRECT and VSTORE: the current into VSTORE, which is drawn
+  // from VRECT when positive and fed back into it from the storage when negative
+  function real rest_at(input real v_r, input real v_s);
+    int i, j;
+    real along_r, along_s, lower, upper, current;
+    i = rest_i;
+    while (i > 0 && v_r < rest_vrect[i]) i--;
+    while (i < REST_RECT_POINTS - 2 && v_r >= rest_vrect[i + 1]) i++;
+    rest_i = i;
+    along_r = (v_r - rest_vrect[i]) / (rest_vrect[i + 1] - rest_vrect[i]);
+    along_r = along_r < 0.0 ? 0.0 : along_r > 1.0 ? 1.0 : along_r;
+    j = rest_j;
+    while (j > 0 && v_s < rest_vstore[j]) j--;
+    while (j < REST_STORE_POINTS - 2 && v_s >= rest_vstore[j + 1]) j++;
+    rest_j = j;
+    along_s = (v_s - rest_vstore[j]) / (rest_vstore[j + 1] - rest_vstore[j]);
+    along_s = along_s < 0.0 ? 0.0 : along_s > 1.0 ? 1.0 : along_s;
+    lower = (1.0 - along_s) * rest_current[i][j] + along_s * rest_current[i][j + 1];
+    upper = (1.0 - along_s) * rest_current[i + 1][j] + along_s * rest_current[i + 1][j + 1];
+    current = (1.0 - along_r) * lower + along_r * upper;
+    if (current > 0.0 && v_r < TAPER_VOLTAGE) return current * taper(v_r);
+    if (current < 0.0 && v_s < TAPER_VOLTAGE) return current * taper(v_s);
+    return current;
+  endfunction
+
   // Current drawn from VRECT by the first half in its present state. Until the first clock edge the
-  // pump does not switch, so the first half draws as with its clock stopped.
+  // pump does not switch, so the first half draws as with its clock stopped. The resting pump's own
+  // current is not in the idle and stopped tables and is added here.
   function real first_half_at(input real v_r, input real v_s);
-    if (!enable) return idle_at(v_r);
-    if (!clock_on) return stopped_at(v_r);
+    if (!enable) return idle_at(v_r) + rest_at(v_r, v_s);
+    if (!clock_on) return stopped_at(v_r) + rest_at(v_r, v_s);
     return pump_at(1'b0, v_r, v_s);
+  endfunction
+
+  // Pump's current into VSTORE, running or at rest
+  function real store_side_at(input real v_r, input real v_s);
+    return clock_on ? pump_at(1'b1, v_r, v_s) : rest_at(v_r, v_s);
   endfunction
 
   function real ldu2_at(input real v_s);
@@ -184,11 +215,10 @@ module gotjoule #(
              / (v_probe - vrect);
 
     // storage: C_s dVSTORE/dt = i_pump - i_ldu2 - i_switch
-    i_pump = clock_on ? pump_at(1'b1, vrect, vstore) : 0.0;
+    i_pump = store_side_at(vrect, vstore);
     i_ldu2 = ldu2_at(vstore);
     v_probe = vstore + PROBE_VOLTAGE;
-    g_store = 0.0;
-    if (clock_on) g_store = (i_pump - pump_at(1'b1, vrect, v_probe)) / PROBE_VOLTAGE;
+    g_store = (i_pump - store_side_at(vrect, v_probe)) / PROBE_VOLTAGE;
     if (vstore < TAPER_VOLTAGE) g_store = g_store + (ldu2_at(v_probe) - i_ldu2) / PROBE_VOLTAGE;
 
     // switch: i_switch = (VSTORE - VOUT) / R_switch while closed
@@ -206,7 +236,7 @@ module gotjoule #(
   // Every VRECT at which a current of the reservoir changes its slope or an LDU1 level lies, in
   // ascending order. A step of VRECT ends at the next of them, slightly overshot so that the next step
   // starts beyond it. Points of the tables not in use only shorten a step.
-  localparam int RECT_POINTS = CORE_POINTS + IDLE_POINTS + PUMP_RECT_POINTS + 5;
+  localparam int RECT_POINTS = CORE_POINTS + IDLE_POINTS + PUMP_RECT_POINTS + REST_RECT_POINTS + 5;
   real rect_points [0:RECT_POINTS-1];
   int rect_k = 0;
 
@@ -217,6 +247,7 @@ module gotjoule #(
     for (int i = 0; i < CORE_POINTS; i++) rect_points[n++] = core_vrect[i];
     for (int i = 0; i < IDLE_POINTS; i++) rect_points[n++] = idle_vrect[i];
     for (int i = 0; i < PUMP_RECT_POINTS; i++) rect_points[n++] = pump_vrect[i];
+    for (int i = 0; i < REST_RECT_POINTS; i++) rect_points[n++] = rest_vrect[i];
     rect_points[n++] = 0.0;
     rect_points[n++] = TAPER_VOLTAGE;
     rect_points[n++] = ldu1_v_ready;
@@ -419,7 +450,12 @@ module gotjoule #(
       if (!(pump_vrect[i + 1] > pump_vrect[i])) $fatal(1, "gotjoule: pump_vrect is not ascending");
     for (int i = 0; i + 1 < PUMP_STORE_POINTS; i++)
       if (!(pump_vstore[i + 1] > pump_vstore[i])) $fatal(1, "gotjoule: pump_vstore is not ascending");
-    if (CORE_POWERS < 2 || CORE_POINTS < 2 || IDLE_POINTS < 2 || PUMP_RECT_POINTS < 2 || PUMP_STORE_POINTS < 2)
+    for (int i = 0; i + 1 < REST_RECT_POINTS; i++)
+      if (!(rest_vrect[i + 1] > rest_vrect[i])) $fatal(1, "gotjoule: rest_vrect is not ascending");
+    for (int i = 0; i + 1 < REST_STORE_POINTS; i++)
+      if (!(rest_vstore[i + 1] > rest_vstore[i])) $fatal(1, "gotjoule: rest_vstore is not ascending");
+    if (CORE_POWERS < 2 || CORE_POINTS < 2 || IDLE_POINTS < 2 || PUMP_RECT_POINTS < 2 || PUMP_STORE_POINTS < 2
+        || REST_RECT_POINTS < 2 || REST_STORE_POINTS < 2)
       $fatal(1, "gotjoule: a table holds fewer than two points on an axis");
     if (!(reservoir_capacitance > 0.0 && switch_resistance > 0.0))
       $fatal(1, "gotjoule: reservoir_capacitance and switch_resistance must be positive");

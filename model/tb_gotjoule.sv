@@ -15,6 +15,9 @@ module tb_gotjoule;
   localparam real SLOW_HOLD = 200e3;
   localparam real BELOW_RUN = 20e6;
   localparam real SAMPLE_PERIOD = 1e3;
+  localparam real REST_CURRENT = -0.1e-6;
+  localparam real REST_CAPACITANCE = 100e-12;
+  localparam real REST_TOLERANCE = 0.01;
 
   // Instances
   // started: the transistor bench's started state
@@ -22,15 +25,17 @@ module tb_gotjoule;
   // unloaded: no MCU, so the storage climbs to the stop level
   // below: below the sensitivity from an empty 100 nF storage
   // gap: no number, no field and a return of the field
+  // resting: no field, and a storage that feeds VRECT through the resting pump
   real started_power = FLOOR_DBM, slow_power = FLOOR_DBM, unloaded_power = FLOOR_DBM;
-  real below_power = FLOOR_DBM, gap_power = $bitstoreal(64'h7ff8000000000000);
+  real below_power = FLOOR_DBM, gap_power = $bitstoreal(64'h7ff8000000000000), resting_power = FLOOR_DBM;
   real started_vrect, started_vstore, started_vout;
   real slow_vrect, slow_vstore, slow_vout;
   real unloaded_vrect, unloaded_vstore, unloaded_vout;
   real below_vrect, below_vstore, below_vout;
   real gap_vrect, gap_vstore, gap_vout;
+  real resting_vrect, resting_vstore, resting_vout;
   logic started_switch, started_clock, slow_switch, slow_clock, unloaded_switch, unloaded_clock;
-  logic below_switch, below_clock, gap_switch, gap_clock;
+  logic below_switch, below_clock, gap_switch, gap_clock, resting_switch, resting_clock;
 
   gotjoule #(.STORE_CAPACITANCE(10e-12), .STORE_START(2.9)) started (
     .rf_power_dbm(started_power), .vrect(started_vrect), .vstore(started_vstore), .vout(started_vout),
@@ -52,11 +57,16 @@ module tb_gotjoule;
     .rf_power_dbm(gap_power), .vrect(gap_vrect), .vstore(gap_vstore), .vout(gap_vout),
     .switch_closed(gap_switch), .clock_on(gap_clock));
 
+  gotjoule #(.STORE_CAPACITANCE(REST_CAPACITANCE), .STORE_START(2.9)) resting (
+    .rf_power_dbm(resting_power), .vrect(resting_vrect), .vstore(resting_vstore), .vout(resting_vout),
+    .switch_closed(resting_switch), .clock_on(resting_clock));
+
   // Waveform records
   trace started_rect (.value(started_vrect));
   trace started_store (.value(started_vstore));
   trace slow_rect (.value(slow_vrect));
   trace unloaded_store (.value(unloaded_vstore));
+  trace resting_store (.value(resting_vstore));
 
   // Tolerances follow from the model's step. VSTORE moves at most STEP_VOLTAGE in a step, VRECT's
   // steps end on the LDU1 levels, and a latency ends on its due time to within the shortest step.
@@ -93,6 +103,7 @@ module tb_gotjoule;
     require_defined("unloaded", unloaded_vrect, unloaded_vstore, unloaded_vout, unloaded_switch, unloaded_clock);
     require_defined("below", below_vrect, below_vstore, below_vout, below_switch, below_clock);
     require_defined("gap", gap_vrect, gap_vstore, gap_vout, gap_switch, gap_clock);
+    require_defined("resting", resting_vrect, resting_vstore, resting_vout, resting_switch, resting_clock);
   endtask
 
   initial begin
@@ -367,10 +378,22 @@ module tb_gotjoule;
     if (below_burst) fail($sformatf("below: a burst came at %.2f dBm", power));
   endtask
 
-  // No number, then the field, no field and the field again
+  // Largest current that the storage can feed back into VRECT through the resting pump
+  function real rest_feed();
+    real feed;
+    feed = 0.0;
+    for (int i = 0; i < REST_RECT_POINTS; i++)
+      for (int j = 0; j < REST_STORE_POINTS; j++)
+        if (-rest_current[i][j] > feed) feed = -rest_current[i][j];
+    return feed;
+  endfunction
+
+  // No number, then the field, no field and the field again. Without a field only the storage lifts
+  // VRECT, through the resting pump.
   task check_gap();
     #(10e3);
-    if (gap_vrect != 0.0) fail($sformatf("gap: VRECT rose to %f V with a power that is not a number", gap_vrect));
+    if (!(gap_vrect >= 0.0 && gap_vrect <= rest_feed() * 10e3 / NS / reservoir_capacitance))
+      fail($sformatf("gap: VRECT rose to %f V with a power that is not a number", gap_vrect));
     gap_power = FLOOR_DBM;
     #(10e3);
     gap_power = -10.0;
@@ -387,6 +410,27 @@ module tb_gotjoule;
     gap_power = FLOOR_DBM;
   endtask
 
+  // Resting pump: with its whole rest table at REST_CURRENT, the storage moves at exactly that current
+  // less LDU2's over its capacitance. The table is written at time zero, so the window starts after the
+  // longest step that the model could have taken on the old one, and it is read a longest step after its
+  // end, once the storage's trace holds a sample beyond it.
+  task check_resting();
+    real t_from, t_to, current;
+    for (int i = 0; i < REST_RECT_POINTS; i++)
+      for (int j = 0; j < REST_STORE_POINTS; j++)
+        resting.rest_current[i][j] = REST_CURRENT;
+    t_from = 2.0 * resting.STEP_MAX * NS;
+    t_to = 2.0 * t_from;
+    #(t_to + t_from);
+    if (resting.enable !== 1'b0 || resting_clock !== 1'b0 || resting_switch !== 1'b0)
+      fail("resting: EN, the clock or the switch rose without a field");
+    current = REST_CAPACITANCE * (resting_store.at(t_to) - resting_store.at(t_from)) / ((t_to - t_from) / NS)
+              + ldu2_current_open;
+    if (!finite(current) || magnitude(current - REST_CURRENT) > REST_TOLERANCE * magnitude(REST_CURRENT))
+      fail($sformatf("resting: the storage moved at %.4g A besides LDU2's current, against a rest current of %.4g A",
+                     current, REST_CURRENT));
+  endtask
+
   task run_checks();
     int row;
     real lifting, sensitivity;
@@ -400,6 +444,7 @@ module tb_gotjoule;
       check_unloaded(core_power_dbm[CORE_POWERS - 1]);
       check_below(sensitivity - 1.0);
       check_gap();
+      check_resting();
     join
     require_all_defined();
     $display("tb_gotjoule: all checks passed");

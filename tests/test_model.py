@@ -11,9 +11,9 @@ ROUND = (ROOT / "tests" / "cases" / "model_round.svh").read_text()
 
 # The round set (tests/cases/model_round.svh) gives a core of 0.1, 1 and 2 uA at -30, -10 and 0 dBm up to
 # 1.5 V, no idle current, 20 pF of reservoir, a pump that draws 0.5 uA and delivers 1 uA, no LDU2 current,
-# 1 kohm of switch, levels of 1.1, 0.9 and 0.8 V (LDU1) and 3.0, 1.8 and 3.3 V (LDU2), a reference ready
-# 0.5 us after 0.8 V, a VCO start of 0.5 us and every other latency 0.1 us. The started bench holds
-# 10 pF at 2.9 V and the MCU's 300 kohm and 1 pF.
+# 1 kohm of switch, no current through the resting pump, levels of 1.1, 0.9 and 0.8 V (LDU1) and 3.0, 1.8
+# and 3.3 V (LDU2), a reference ready 0.5 us after 0.8 V, a VCO start of 0.5 us and every other latency
+# 0.1 us. The started bench holds 10 pF at 2.9 V and the MCU's 300 kohm and 1 pF.
 
 
 def compile_bench(tmp_path, params):
@@ -126,6 +126,18 @@ def test_storage_loses_the_ldu2_current(tmp_path):
     assert values["v_close"] == pytest.approx(3.009, abs=1e-4)
 
 
+def test_resting_pump_feeds_the_reservoir_from_the_storage(tmp_path):
+    # 0.1 uA back from the storage lifts VRECT at 1.1 uA / 20 pF = 0.055 V/us, past 1.1 V at 20 us, so the
+    # clock starts at 20.6 us. The storage has fallen at 0.01 V/us to 2.694 V by then, and the pump takes it
+    # past 3.0 V 3.06 us later. The switch closes at 23.76 us and 3.01 V.
+    fed = replaced(ROUND, "'{'{0.0, 0.0}, '{0.0, 0.0}}", "'{'{-0.1e-6, -0.1e-6}, '{-0.1e-6, -0.1e-6}}")
+    values = figures(bench(tmp_path, fed))
+    assert values["t_on_us"] == pytest.approx(20.0, abs=1e-4)
+    assert values["t_clock_us"] == pytest.approx(20.6, abs=1e-4)
+    assert values["t_close_us"] == pytest.approx(23.76, abs=1e-3)
+    assert values["v_close"] == pytest.approx(3.01, abs=1e-4)
+
+
 def test_burst_opens_at_the_worked_time(tmp_path):
     # Closing shares 3.01 V on 10 pF with the empty 1 pF of the MCU, leaving 2.736 V. The pair then decays
     # through 1 kohm and 300 kohm with a time constant of 301 kohm x 11 pF = 3.311 us towards the 0.301 V
@@ -168,6 +180,10 @@ def mutated_bench(tmp_path, old, new):
     ("+ ldu1_on_delay;\n", "+ ldu1_on_delay + 50e-9;\n"),
     # the close comparator on the stop level
     ("vstore > ldu2_v_close && now >=", "vstore > ldu2_v_stop && now >="),
+    # the resting pump's current into the storage left out, doubled or with its sign swapped
+    (": rest_at(v_r, v_s);", ": 0.0;"),
+    (": rest_at(v_r, v_s);", ": 2.0 * rest_at(v_r, v_s);"),
+    (": rest_at(v_r, v_s);", ": -rest_at(v_r, v_s);"),
 ])
 def test_checks_catch_a_wrong_model(tmp_path, old, new):
     result = run(mutated_bench(tmp_path, old, new), "+scenario=checks")
@@ -203,11 +219,16 @@ def test_garbled_include_fails_to_compile(tmp_path):
     assert "gotjoule_params.svh:11: syntax error" in result.stdout + result.stderr
 
 
-def test_descending_axis_fails_at_time_zero(tmp_path):
-    descending = replaced(ROUND, "'{0.0, 1.5, 1.6, 1.8}", "'{0.0, 1.6, 1.5, 1.8}")
+@pytest.mark.parametrize("old, new, name", [
+    ("'{0.0, 1.5, 1.6, 1.8}", "'{0.0, 1.6, 1.5, 1.8}", "core_vrect"),
+    ("rest_vstore  [0:REST_STORE_POINTS-1] = '{0.0, 3.6}", "rest_vstore  [0:REST_STORE_POINTS-1] = '{3.6, 0.0}",
+     "rest_vstore"),
+])
+def test_descending_axis_fails_at_time_zero(tmp_path, old, new, name):
+    descending = replaced(ROUND, old, new)
     result = run(bench(tmp_path, descending), "+scenario=started")
     assert result.returncode != 0
-    assert "core_vrect is not ascending" in result.stdout + result.stderr
+    assert f"{name} is not ascending" in result.stdout + result.stderr
 
 
 UNCONNECTED = """`timescale 1ns/1ps

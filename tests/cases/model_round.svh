@@ -25,6 +25,12 @@ real pump_output [0:PUMP_RECT_POINTS-1][0:PUMP_STORE_POINTS-1] = '{'{1e-6, 1e-6}
 
 real stopped_current [0:PUMP_RECT_POINTS-1] = '{0.25e-6, 0.25e-6};
 
+localparam int REST_RECT_POINTS = 2;
+localparam int REST_STORE_POINTS = 2;
+real rest_vrect   [0:REST_RECT_POINTS-1] = '{0.0, 1.8};
+real rest_vstore  [0:REST_STORE_POINTS-1] = '{0.0, 3.6};
+real rest_current [0:REST_RECT_POINTS-1][0:REST_STORE_POINTS-1] = '{'{0.0, 0.0}, '{0.0, 0.0}};
+
 real ldu1_v_on = 1.1;
 real ldu1_v_off = 0.9;
 real ldu1_v_ready = 0.8;
