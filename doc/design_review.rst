@@ -221,3 +221,8 @@ Rows R6, R7, S1 and S2 keep the status of the schematic runs at commit 55d51cf.
      - low
      - See the LDU1 entries of the design failures.
      - ldu1_levels and ldu1_startup at five corners (schematic); see the open items.
+   * - B1
+     - At ff_hot and -14 dBm the storage gained -5.4 nA under the closing level, so 100 nF stops short.
+     - high
+     - Pump well pairs 0.5 um long, back current 213 to 157 nA.
+     - ``storage_balance_ff_hot``, +50.6 nA (commit 1e3e842).

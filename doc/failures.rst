@@ -329,6 +329,19 @@ Thin-oxide stress in the pump
    With the clock swinging the full VRECT of 1.75 V, a reversed pump device saw 2.7 V. The drivers now run
    from a native-follower rail, so CK and CKB swing about 1.3 V and the largest device voltage is 1.80 V.
 
+Resting pump drained the storage at ff_hot
+   At ff_hot and -14 dBm LDU1 cycles EN, and the clock rests for about half of every cycle. Held 20 mV
+   under the closing level, the storage gained -5.4 nA over four EN cycles (``storage_balance_ff_hot``,
+   commit cb0c67f), so a 100 nF storage would settle under the closing level and the MCU get no burst. With
+   the clock at rest the pump carried 213 nA back from a 2.93 V storage into VRECT at 0.8 V (DC trial
+   deck, schematic), against 2.7 nA at tt. About 64 nA of it went through the well pairs. A 0.42 um lvt
+   pfet at L 0.35 um leaks 64 nA at ff_hot with its gate on its source, as much as a 1 um device, because
+   of its narrow-width threshold. The pairs are now 0.5 um long, which leaves 157 nA, all of it the
+   diodes. The pump's output from VRECT 1.0 V into 2.95 V moved by -1% at tt and ss_cold and +2% at
+   ff_hot (trial deck of the VCO and pump), and ``storage_balance_ff_hot`` read +50.6 nA (commit
+   1e3e842). Narrower diodes were not taken. A 2 um diode still leaks 115 nA against 149 nA at 4 um,
+   and the pump's output at tt fell by 7% in the same trial.
+
 LDU2 and output switch
 ----------------------
 

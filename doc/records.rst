@@ -9,9 +9,10 @@ Crossings of the specification's ranges
 ---------------------------------------
 
 ``make crossings`` (``signoff sim benches/crossings.toml pce vco_pump ldu1_levels ldu1_startup
-ldu1_ramp10 ldu2_levels ldu2_startup -j 2``). The ``pce`` and ``vco_pump`` figures are from commit
-79f8b69 and the LDU1 and LDU2 figures from commit 91871b0, which has LDU1's lvt EN driver, LDU2's open
-lead and the levels bench's converged step. The rectifier, VCO and pump did not change between the two.
+ldu1_ramp10 ldu2_levels ldu2_startup -j 2``). The ``pce`` figures are from commit 79f8b69, the LDU1
+and LDU2 figures from commit 91871b0, which has LDU1's lvt EN driver, LDU2's open lead and the levels
+bench's converged step, and the ``vco_pump`` figures from commit 1e3e842, which has the pump's 0.5 um
+well pairs. The rectifier did not change between them.
 It runs each block's shortest bench at four crossings that the locked corners do not reach:
 
 .. list-table::
@@ -63,14 +64,14 @@ It runs each block's shortest bench at four crossings that the locked corners do
      - 5.04
    * - ``vco_pump.eff_pct``
      - 29.7
-     - 15.2
-     - 26.7
-     - 24.2
+     - 15.5
+     - 26.6
+     - 25.2
    * - ``vco_pump.i_stop_ua``, VCO current with the clock stopped
      - 0.67
-     - 6.35
+     - 6.36
      - 0.67
-     - 6.41
+     - 6.45
    * - ``ldu1_levels.v_on`` (ldu1_on, 1.0 to 1.2 V)
      - 1.121
      - 1.125
@@ -185,7 +186,8 @@ Gate boosts, clamp current, VCO and pump
 
 ``make records``. The gate boosts come from the rectifier's schematic (``rect_boost`` at commit 9ae5a1a,
 ``--schematic``, because it reads each device's threshold by its schematic name), the rest from the
-extracted core or from blocks that have no layout (``clamp_dc`` and ``vco_pump`` at commit 43eba01).
+extracted core or from blocks that have no layout (``clamp_dc`` at commit 43eba01, ``vco_pump`` at commit
+1e3e842).
 
 Each compensating gate's boost is kept below its device's threshold, so that no stage conducts
 backwards. The smallest margin (threshold less boost, at -14 dBm with VRECT held at 1.2 V) is 0.224 V
@@ -207,41 +209,41 @@ at ss_cold (third stage) and 0.039 V at ff_hot (first stage, XV1). Every margin 
      - 35.6 nA
      - 1.615 V
      - 5.70 MHz
-     - 1.41 uA
-     - 29.5%
+     - 1.39 uA
+     - 29.4%
      - 1.47 uA
    * - ss_cold
      - 2.3 nA
      - 7.2 nA
      - 1.655 V
      - 2.43 MHz
-     - 0.51 uA
+     - 0.50 uA
      - 29.7%
      - 0.67 uA
    * - ss_hot
      - 30.0 nA
      - 72.4 nA
      - 1.474 V
-     - 5.49 MHz
-     - 1.40 uA
-     - 29.5%
+     - 5.48 MHz
+     - 1.39 uA
+     - 29.4%
      - 1.58 uA
    * - ff_cold
      - 12.9 nA
      - 33.8 nA
      - 1.724 V
      - 5.86 MHz
-     - 1.49 uA
-     - 28.9%
+     - 1.48 uA
+     - 29.0%
      - 1.67 uA
    * - ff_hot
      - 139 nA
      - 292 nA
      - 1.535 V
      - 6.43 MHz
-     - 1.78 uA
-     - 22.9%
-     - 6.77 uA
+     - 1.81 uA
+     - 23.7%
+     - 6.81 uA
 
 The core current with RFIN grounded is the clamp and the rectifier's reverse leakage together, since the
 clamp's branches can't be told apart on the extracted core. At ff_hot it reaches 292 nA at 1.2 V, close
@@ -322,9 +324,64 @@ enabled at ss_cold, where the reservoir holds near 0.89 to 0.98 V with the pump 
 cycles, VRECT falls to 0.74 to 0.83 V before the off comparator releases, because the fast off-level
 lies 0.08 to 0.14 V below the slow one (``ldu1_off_fast``). At ss_hot from an empty storage the first
 stage's share is about nil by the end of the run. From 2.9 V the storage fell to 1.89 to 2.11 V at tt,
-ss_cold and ss_hot and to 2.84 V at ff_hot within the 12 us. LDU2's static closing level lies above
-2.9 V at this commit, and the runs save neither the switch nor VOUT, so the cause of that fall was not
-found. These misses stay in the open items.
+ss_cold and ss_hot and to 2.84 V at ff_hot within the 12 us. At ff_hot that fall is the deficit that the
+storage balance below measures. At the other corners LDU2's static closing level lies above 2.9 V at
+this commit, and the runs save neither the switch nor VOUT, so the cause of the fall was not found.
+These misses stay in the open items.
+
+Storage balance at -14 dBm
+--------------------------
+
+``make balance``: the whole circuit at -14 dBm from the started state for 24 us, one ``signoff sim``
+run of ``benches/storage_balance_CORNER.sp`` at each corner. A source holds the storage 20 mV under that
+corner's quasi-static closing level (``ldu2_startup`` in the fresh-clone CI run of commit cf37ebf),
+since the product's 100 nF would move only microvolts in the run. The source's current is the net
+current into the storage, averaged over the whole EN cycles after 10 us, or over 10 to 24 us where EN
+stays high. The rows ``storage_net_CORNER`` of ``benches/records.toml`` hold it to at least 0 nA. A
+storage that gains nothing just under the closing level stops short of it, and the MCU gets no burst.
+Each run took about 78 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Storage held at
+     - Net current, commit cb0c67f
+     - Net current, commit 1e3e842
+     - EN
+   * - tt
+     - 2.967 V
+     - +622.5 nA
+     - +617.8 nA
+     - high from 10 us
+   * - ss_cold
+     - 3.003 V
+     - +476.6 nA
+     - +473.4 nA
+     - high from 10 us
+   * - ss_hot
+     - 2.966 V
+     - +467.2 nA
+     - +467.3 nA
+     - high from 10 us
+   * - ff_cold
+     - 2.958 V
+     - +380.8 nA
+     - +392.3 nA
+     - high from 10 us
+   * - ff_hot
+     - 2.928 V
+     - **-5.4 nA**
+     - +50.6 nA
+     - four cycles, high 48 to 49% of the time
+
+The switch stayed open in every run. The bold figure misses the row. LDU1 keeps EN high at four corners,
+where the storage gains 381 to 622 nA at commit cb0c67f and 392 to 618 nA at commit 1e3e842. At ff_hot
+LDU1 cycles EN four times after 10 us, high for about half of each cycle, and the pump's mean output
+only just exceeds LDU2's current. While the clock rests, the pump carries current back from the storage
+into the reservoir. At commit cb0c67f that current included the leakage of the pump's well pairs, and
+the storage lost 5.4 nA. Commit 1e3e842 lengthens the well pairs (see the design failures, resting
+pump), which gives the storage +50.6 nA at ff_hot.
 
 First burst from an empty storage
 ---------------------------------
