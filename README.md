@@ -79,10 +79,16 @@ at 2.84 us and 3.08 V into the MCU load, then reopens at 1.746 V.
 
 ![Whole circuit at tt, -10 dBm](doc/datasheet/burst_tt.png)
 
+At -14 dBm, with the storage held by a source 20 mV under each corner's quasi-static closing level, the
+storage gains 392 to 618 nA at tt, ss_cold, ss_hot and ff_cold and 50.6 nA at ff_hot, where LDU1
+cycles EN and the resting pump carries current back from the storage (`make balance` at commit 1e3e842,
+extracted core, every other block from its schematic). The net must stay above zero up to the closing
+level, or a 100 nF storage stops short of it.
+
 The runs too long for CI (the crossings of the specification's ranges, discontinuous mode at -14 dBm,
-the first burst from an empty storage, the gate boosts, the core's leakage, the VCO and pump at each
-corner, the PCE sweep and the time steps of the RF benches) are in `doc/records.rst`, each with its
-command and commit. Design failures and their fixes are in `doc/failures.rst`, and the design review
+the storage balance at -14 dBm, the first burst from an empty storage, the gate boosts, the core's
+leakage, the VCO and pump at each corner, the PCE sweep and the time steps of the RF benches) are in
+`doc/records.rst`, each with its command and commit. Design failures and their fixes are in `doc/failures.rst`, and the design review
 table in `doc/design_review.rst`.
 
 ## Model
@@ -200,6 +206,7 @@ fresh-clone CI run.
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `make test` (or `make signoff`), the PCE sweep and the model runs, making any that is missing first |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges |
 | `make discontinuous` | the whole circuit at -14 dBm from an empty and a full storage |
+| `make balance` | the whole circuit at -14 dBm with the storage held just under each corner's closing level |
 | `make first_burst` | the whole circuit at -10 dBm from an empty storage to its first burst |
 
 `.ci/run` installs the Python and Debian packages that the project uses, checks that ngspice, Icarus
