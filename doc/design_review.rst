@@ -226,3 +226,8 @@ Rows R6, R7, S1 and S2 keep the status of the schematic runs at commit 55d51cf.
      - high
      - Pump well pairs 0.5 um long, back current 213 to 157 nA.
      - ``storage_balance_ff_hot``, +50.6 nA (commit 1e3e842).
+   * - D1
+     - The model's ss_cold figures below -11 dBm read as a part that never bursts there.
+     - low
+     - Datasheet and README call them the model's alone, and the closing row from 2.7 V names its conditions.
+     - The datasheet's generator and the records.

@@ -346,13 +346,28 @@ def build(root, out):
             period = "none in 1 s" if record["burst_period_s"] < 0 else format_number(record["burst_period_s"] * 1e3)
             add(f"| {corner} | {record['power_dbm']:g} | {first} | {period} |")
     add("")
+    # A corner and power with no burst in the model is said to be the model's figure alone, with the
+    # transistor record that bears on it.
+    silent = {corner: [record["power_dbm"] for record in records if record["t_first_burst_s"] < 0]
+              for corner, records in model_sweep.items()}
+    silent = {corner: powers for corner, powers in silent.items() if powers}
+    if silent:
+        where = "; ".join(f"{corner} at {', '.join(f'{power:g}' for power in powers)} dBm"
+                          for corner, powers in silent.items())
+        add(f"The model gives no burst within 1 s at {where}. These are the model's figures only, and no "
+            "transistor run shows the circuit failing to burst there. In the storage balance of the design "
+            "records (whole circuit, extracted core) the storage still gains charge 20 mV under its closing "
+            "level at -14 dBm at every corner.")
+        add("")
     for corner, reason in model_failed.items():
         add("")
         add(f"At {corner} the model records failed, so this corner has no model figures: {reason}")
     add("")
     add("![Time to the first burst](datasheet/first_burst.png)")
     add("")
-    add("At -14 dBm from a storage at 2.9 V (model, 100 nF):")
+    add("At -14 dBm from a storage at 2.9 V (model, 100 nF). These are the model's figures only. The "
+        "transistors' net current into a storage held just under the closing level is in the storage balance "
+        "of the design records.")
     add("")
     add("| Corner | Storage at start (V) | Storage at end (V) | Run (ms) |")
     add("|---|---|---|---|")

@@ -51,7 +51,7 @@ SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures are all
 | LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.876 V to none, 4 of 30 outside | tt | out of reach, three recorded attempts |
 | Stop level less closing level, 30 samples | at least 0 | -9.99 (no stop) to 0.444 V, 10 of 30 outside | tt | out of reach, three recorded attempts |
 | No closure on storage ramps to 2.7 V in 1 us and 100 us (`ldu2_startup`) | 0 | 0 | all five | met |
-| Closing level rising on from 2.7 V | at most 3.25 V | 2.921 to 3.044 V | all five | met |
+| Closing level rising on at 5 mV/us after 40 us at 2.7 V | at most 3.25 V | 2.921 to 3.044 V | all five | met |
 | Time to first closure from the started state, transistors | recorded | 2.843 us | tt | recorded |
 | Time to first closure from the started state, model (`model`) | recorded | 3.125 us | tt | recorded |
 | Model against transistors (goal) | within 15% | 9.9% | tt | met |
