@@ -240,8 +240,9 @@ at low power. At -18 dBm the stage nodes settle over many microseconds, so the t
 the least certain. The pump's table holds each storage column for 1 us, and for 3 us in its lowest
 row, 0.06 V above LDU1's off-level, where the clock runs at about 1 MHz at ss_cold.
 
-The rest table is the current through the pump's eight diodes with the VCO disabled. At ff_hot about
-150 nA flows back from a 2.9 V storage into a reservoir at 0.8 V, against 2 nA at tt. It is read from DC
+The rest table is the current through the pump's eight diodes with the VCO disabled. At ff_hot 156 nA
+flows back from a 2.9 V storage into a reservoir at 0.8 V, against 1.9 nA at tt and 15 pA at ss_cold
+(``make model`` at commit b66a3f9, schematic). It is read from DC
 operating points, one sweep of the storage from 0 to 3.6 V in 0.2 V steps at each of seven VRECT levels,
 because the 0.6 pF stage nodes would take far longer to settle on the picoamps of the slow corners than a
 transient can run. The idle and pump benches meter the pump's share of VRECT's current and leave it out

@@ -525,7 +525,7 @@ a 1.0 V output falls with power at every corner. The cause was not looked into.
 Model runs with the 100 nF storage
 ----------------------------------
 
-``make model`` (``python3 -m harvest.model_records``) at commit 91871b0. At each corner the model bench
+``make model`` (``python3 -m harvest.model_records``) at commit b66a3f9. At each corner the model bench
 (``signoff sim signoff/gotjoule.toml model``) builds the tables from block simulations with the
 extracted core, and the model (``model/tb_records.sv``) then runs with the product's 100 nF storage. The
 first burst is timed from an empty storage with the field switched on at time zero, and the period is
@@ -546,102 +546,104 @@ closing (or no second closing) within a second.
      - ff_hot period (ms)
    * - -14
      - 350.3
-     - 180.9
+     - 181.9
      - none
      - none
-     - 539.2
-     - 287.9
-     - 925.7
+     - 538.2
+     - 289.3
+     - none
      - none
    * - -13
-     - 255.8
-     - 139.5
+     - 256.4
+     - 140.2
      - none
      - none
      - 367.1
-     - 190.7
-     - 535.1
-     - 271.1
+     - 192.9
+     - 548.8
+     - 304.7
    * - -12
-     - 203.9
-     - 113.6
+     - 204.8
+     - 114.5
      - none
      - none
-     - 263.9
-     - 151.2
-     - 369
-     - 187.2
+     - 263.1
+     - 151.9
+     - 360.5
+     - 196.4
    * - -11
-     - 167.2
-     - 97.49
-     - 253.2
-     - 179.2
-     - 204
-     - 122
-     - 302.5
-     - 150.7
+     - 168.1
+     - 98.34
+     - 250.4
+     - 175.8
+     - 204.1
+     - 122.2
+     - 285.4
+     - 150.3
    * - -10
-     - 141.6
-     - 86.67
-     - 180.3
-     - 123.6
+     - 142.4
+     - 87.45
+     - 179.2
+     - 122.1
      - 169.3
-     - 105
-     - 233.1
-     - 106.7
+     - 105.1
+     - 215.5
+     - 103.7
    * - -9
-     - 116.5
-     - 76.46
-     - 136.4
-     - 96.07
+     - 117
+     - 76.9
+     - 135.8
+     - 95.03
      - 135.4
-     - 90.18
-     - 173.5
-     - 93.9
+     - 90.28
+     - 161.6
+     - 91.92
    * - -8
-     - 99.65
-     - 70.47
+     - 99.76
+     - 70.6
      - 113.1
-     - 83.98
-     - 113.3
-     - 81.25
-     - 139
-     - 83.48
+     - 83.31
+     - 113.4
+     - 81.4
+     - 135.5
+     - 81.29
    * - -7
-     - 87.68
-     - 67.15
-     - 97.47
-     - 77.53
-     - 98.82
-     - 76.27
-     - 120.9
-     - 74.45
+     - 87.64
+     - 67.14
+     - 97.97
+     - 77.17
+     - 98.88
+     - 76.44
+     - 118.6
+     - 72.91
    * - -6
-     - 80.13
-     - 65.98
-     - 87.34
-     - 74.77
-     - 88.74
-     - 73.48
-     - 106.1
-     - 68.98
-   * - -5
+     - 80.17
+     - 65.92
+     - 88
      - 74.64
-     - 65.72
-     - 81.83
+     - 88.64
+     - 73.6
+     - 104.3
+     - 67.74
+   * - -5
+     - 74.83
+     - 65.63
+     - 82.37
      - 74.78
-     - 81.64
-     - 72.27
-     - 94.66
-     - 64.91
+     - 81.46
+     - 72.39
+     - 93.31
+     - 63.94
 
 From a storage at 2.9 V at -14 dBm the storage rose at every corner, to 2.930 V at tt, 2.901 V at
-ss_cold, 2.920 V at ss_hot and 2.910 V at ff_hot after 5 ms. At ss_cold the storage from empty had
-reached 3.078 V at -12 dBm after one second, still under the model's 3.163 V closing level there, so
-the three lowest powers give no burst within the run. At ff_hot and -14 dBm the first burst came at
-0.93 s and the second not within the second.
+ss_cold, 2.920 V at ss_hot and 2.905 V at ff_hot after 5 ms. The model carries the resting pump's current
+back from the storage, which at ff_hot is 152 to 160 nA between 2.8 and 3.0 V with VRECT at 0.8 V. At
+ss_cold the storage from empty had reached 3.075 V at -12 dBm after one second, still under the model's
+3.163 V closing level there, so the three lowest powers give no burst within the run. At ff_hot and
+-14 dBm the storage from empty had reached 2.800 V after one second, under the model's 2.922 V closing
+level, so that power gives no burst within the run.
 
 The core's table comes from a held VRECT staircase (see the model entries of the design failures). At
 -18 dBm the core's stage nodes were still settling after 8 us in a trial, so the model's figures near
 its sensitivity are less certain than those at -14 dBm and above. The model bench's started state gave
-3.125 us and 3.115 V at tt, 4.685 us at ss_cold, 4.270 us at ss_hot and 2.689 us at ff_hot.
+3.127 us and 3.115 V at tt, 4.628 us at ss_cold, 4.294 us at ss_hot and 2.791 us at ff_hot.
