@@ -170,6 +170,11 @@ def plot_levels(values, target):
     plt.close(figure)
 
 
+def listed(items):
+    """Items joined as in a sentence: 'a', 'a and b', 'a, b and c'."""
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
 def format_number(value, digits=4):
     return f"{value:.{digits}g}"
 
@@ -352,12 +357,12 @@ def build(root, out):
               for corner, records in model_sweep.items()}
     silent = {corner: powers for corner, powers in silent.items() if powers}
     if silent:
-        where = "; ".join(f"{corner} at {', '.join(f'{power:g}' for power in powers)} dBm"
-                          for corner, powers in silent.items())
-        add(f"The model gives no burst within 1 s at {where}. These are the model's figures only, and no "
+        where = " and ".join(f"at {listed([f'{power:g}' for power in powers])} dBm at {corner}"
+                             for corner, powers in silent.items())
+        add(f"The model gives no burst within 1 s {where}. These are the model's figures only, and no "
             "transistor run shows the circuit failing to burst there. In the storage balance of the design "
-            "records (whole circuit, extracted core) the storage still gains charge 20 mV under its closing "
-            "level at -14 dBm at every corner.")
+            "records (`make balance` at commit 1e3e842, whole circuit, extracted core) the storage still "
+            "gains charge 20 mV under its closing level at -14 dBm at every corner.")
         add("")
     for corner, reason in model_failed.items():
         add("")
@@ -367,7 +372,7 @@ def build(root, out):
     add("")
     add("At -14 dBm from a storage at 2.9 V (model, 100 nF). These are the model's figures only. The "
         "transistors' net current into a storage held just under the closing level is in the storage balance "
-        "of the design records.")
+        "of the design records (`make balance` at commit 1e3e842).")
     add("")
     add("| Corner | Storage at start (V) | Storage at end (V) | Run (ms) |")
     add("|---|---|---|---|")

@@ -4,7 +4,7 @@
 
 gotjoule is an 868 MHz RF energy harvester front end on SKY130 for a batteryless MCU. A three-stage threshold-compensated rectifier charges a 20 pF on-chip reservoir. When the reservoir reaches LDU1's on-level, a VCO and a Dickson pump move its charge onto an off-chip storage capacitor, and when the storage reaches LDU2's closing level, the output switch hands the MCU a 3 V burst until the storage falls to the opening level.
 
-Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit cf37ebf (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
+Every figure here is untrimmed. Each names the run that made it and its view: the model, the schematic, or the extracted layout of the rectifier core (rect_core), which is the only drawn block. Sign-off figures come from `signoff run` at commit 1b4183e (verdicts: gotjoule OPEN, rect_core PASS). In those runs rect_core is extracted in every bench that holds it, and every other block is simulated from its schematic.
 
 ## Pins
 
@@ -28,48 +28,48 @@ Every figure here is untrimmed. Each names the run that made it and its view: th
 
 ## Specification rows
 
-From `signoff run signoff/gotjoule.toml` at commit cf37ebf. Worst is the figure furthest toward its limit over the corners or samples that the row names.
+From `signoff run signoff/gotjoule.toml` at commit 1b4183e. Worst is the figure furthest toward its limit over the corners or samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Status | View |
 |---|---|---|---|---|---|---|
-| Sensitivity: least available source power at which the reservoir rises at 1.2 V, pump off, extracted core | at most -14 | -18.25 | dBm | ss_cold | met | extracted rect_core, other blocks schematic |
-| Sensitivity, stretch | at most -18 | -18.25 | dBm | ss_cold | met (stretch) | extracted rect_core, other blocks schematic |
+| Sensitivity: least available source power at which the reservoir rises at 1.2 V, pump off, extracted core | at most -14 | -18 | dBm | ss_cold | met | extracted rect_core, other blocks schematic |
+| Sensitivity, stretch | at most -18 | -18 | dBm | ss_cold | met (stretch) | extracted rect_core, other blocks schematic |
 | Power conversion efficiency at -10 dBm available, output held at 1.0 V, extracted core | at least 15 | 18.164 | % | ss_hot | met | extracted rect_core, other blocks schematic |
-| Highest rectifier output at -5 dBm, pump stopped, extracted core | at most 1.8 | 1.7615 | V | ff_cold | met | extracted rect_core, other blocks schematic |
-| Idle power drawn from the rectifier output at 1.1 V, pump off | at most 400 | 352.92 | nW | tt | met | schematic |
-| Idle power, stretch | at most 200 | 352.92 | nW | tt | missed (stretch) | schematic |
+| Highest rectifier output at -5 dBm, pump stopped, extracted core | at most 1.8 | 1.761 | V | ff_cold | met | extracted rect_core, other blocks schematic |
+| Idle power drawn from the rectifier output at 1.1 V, pump off | at most 400 | 352.99 | nW | tt | met | schematic |
+| Idle power, stretch | at most 200 | 352.99 | nW | tt | missed (stretch) | schematic |
 | LDU1 on-level, untrimmed | at least 1, at most 1.2 | 1.1303 | V | ss_hot | met | schematic |
 | LDU1 on-level, untrimmed, 30 mismatch samples | at least 1, at most 1.2 |  | V |  | missed, some samples gave no value | schematic |
 | Pump enables while the rectifier output ramps from 0 to 0.95 V in 1 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Pump enables while the rectifier output ramps from 0 to 0.95 V in 100 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Rectifier output at which the pump is enabled, rising on from 0.95 V | at most 1.2 | 1.1343 | V | ss_hot | met | schematic |
-| Storage voltage at which the switch closes, -10 dBm, extracted core, untrimmed | at least 2.75, at most 3.25 | 3.157 | V | ss_cold | met | extracted rect_core, other blocks schematic |
+| Storage voltage at which the switch closes, -10 dBm, extracted core, untrimmed | at least 2.75, at most 3.25 | 3.1565 | V | ss_cold | met | extracted rect_core, other blocks schematic |
 | Clock stops before the first switch closure, -10 dBm, extracted core | at most 0 | 0 |  | tt | met | extracted rect_core, other blocks schematic |
 | LDU2 closing level, untrimmed, 30 mismatch samples | at least 2.75, at most 3.25 | 9.99 | V | tt sample 17 | missed | schematic |
 | Clock-stop level less closing level, 30 mismatch samples | at least 0 | -9.99 | V | tt sample 10 | missed | schematic |
 | Switch closures while the storage ramps from 0 to 2.7 V in 1 us and holds | at most 0 | 0 |  | tt | met | schematic |
 | Switch closures while the storage ramps from 0 to 2.7 V in 100 us and holds | at most 0 | 0 |  | tt | met | schematic |
-| Storage voltage at which the switch closes, rising on from 2.7 V | at most 3.25 | 3.0443 | V | ss_cold | met | schematic |
+| Storage voltage at which the switch closes, rising on at 5 mV/us after a 1 us rise to 2.7 V and 40 us there | at most 3.25 | 3.0443 | V | ss_cold | met | schematic |
 | Whole circuit at -10 dBm: LDU1 starts the pump, the switch closes into 10 uA and reopens as the storage falls | at least 1 | 1 |  | tt | met | extracted rect_core, other blocks schematic |
 | Whole circuit at -10 dBm, every corner | at least 1 | 1 |  | tt | met | extracted rect_core, other blocks schematic |
-| Time to first switch closure at -10 dBm from the started state, transistors | at least 0 | 2.8433 | us | tt | met | extracted rect_core, other blocks schematic |
-| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.1246 | us | tt | met | model |
-| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.1152 | V | tt | met | model |
-| Largest voltage across any thin-oxide pump device with the clock restarting at VRECT 1.75 V and VSTORE 3.3 V (our own bound for 1.8 V devices) | at most 1.95 | 1.8256 | V | ff_cold | met | schematic |
+| Time to first switch closure at -10 dBm from the started state, transistors | at least 0 | 2.845 | us | tt | met | extracted rect_core, other blocks schematic |
+| Time to first switch closure at -10 dBm from the started state, model | at least 0 | 3.127 | us | tt | met | model |
+| Closing level in the model, taken from its LDU2 block simulation | at least 2.75, at most 3.25 | 3.1151 | V | tt | met | model |
+| Largest voltage across any thin-oxide pump device with the clock restarting at VRECT 1.75 V and VSTORE 3.3 V (our own bound for 1.8 V devices) | at most 1.95 | 1.8358 | V | ff_cold | met | schematic |
 | Switch closes on a quasi-static storage ramp from 0 to 3.4 V (start-up that works at DC) | at least 1 | 1 |  | tt | met | schematic |
 | Clock stop asserts on a quasi-static storage ramp from 0 to 3.4 V | at least 1 | 1 |  | tt | met | schematic |
 | Closing level on the quasi-static storage ramp | at least 2.75, at most 3.25 | 2.9475 | V | ff_hot | met | schematic |
-| VRECT overshoot after the 10 uA load step is released at -5 dBm, over the level settled before it | at most 100 | 21.309 | mV | ss_cold | met | extracted rect_core, other blocks schematic |
-| Peak-to-peak VRECT over the last 0.5 us at -5 dBm: the clamp loop has settled and does not cycle | at most 20 | 5.913 | mV | ff_hot | met | extracted rect_core, other blocks schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, tt | at least 0 | 1.5039 | V | tt | met | extracted rect_core, other blocks schematic |
+| VRECT overshoot after the 10 uA load step is released at -5 dBm, over the level settled before it | at most 100 | 21.375 | mV | ss_cold | met | extracted rect_core, other blocks schematic |
+| Peak-to-peak VRECT over the last 0.5 us at -5 dBm: the clamp loop has settled and does not cycle | at most 20 | 5.881 | mV | ff_hot | met | extracted rect_core, other blocks schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, tt | at least 0 | 1.504 | V | tt | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, tt | at least 0 | 1.1222 | V | tt | met | schematic |
 | VRECT at which EN first rises in the whole circuit at -10 dBm, ss_cold | at least 0 | 1.424 | V | ss_cold | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, ss_cold | at least 0 | 1.1211 | V | ss_cold | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_hot | at least 0 | 1.4116 | V | ss_hot | met | extracted rect_core, other blocks schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ss_hot | at least 0 | 1.4114 | V | ss_hot | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, ss_hot | at least 0 | 1.1303 | V | ss_hot | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_cold | at least 0 | 1.5066 | V | ff_cold | met | extracted rect_core, other blocks schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_cold | at least 0 | 1.5062 | V | ff_cold | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, ff_cold | at least 0 | 1.1135 | V | ff_cold | met | schematic |
-| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_hot | at least 0 | 1.4114 | V | ff_hot | met | extracted rect_core, other blocks schematic |
+| VRECT at which EN first rises in the whole circuit at -10 dBm, ff_hot | at least 0 | 1.4083 | V | ff_hot | met | extracted rect_core, other blocks schematic |
 | LDU1 on-level on the slow ramp, ff_hot | at least 0 | 1.1252 | V | ff_hot | met | schematic |
 | Clock-stop level on the slow storage ramp, which is all that bounds the storage at -5 dBm | at most 3.6 | 3.3319 | V | ss_cold | met | schematic |
 | Clock-stop level on the slow storage ramp, 30 mismatch samples | at most 3.6 | 9.99 | V | tt sample 10 | missed | schematic |
@@ -124,7 +124,7 @@ Slow-ramp levels from `ldu1_levels`, `ldu2_levels` and `ldu2_startup` in the sam
 
 ## Rectifier
 
-PCE with VRECT held at 1.0 V against available power, extracted core (`make records`, `pce_sweep` at commit 91871b0):
+PCE with VRECT held at 1.0 V against available power, extracted core (`make records`, `pce_sweep` at commit b66a3f9):
 
 | Corner | -14 dBm | -12 dBm | -10 dBm | -8 dBm | -5 dBm |
 |---|---|---|---|---|---|
@@ -134,81 +134,83 @@ PCE with VRECT held at 1.0 V against available power, extracted core (`make reco
 
 ![PCE against power](datasheet/pce.png)
 
-The reservoir's level with the pump off, where the core's current meets the idle load's, from the model's tables (`make model` at commit 91871b0, block simulations with the extracted core):
+The reservoir's level with the pump off, where the core's current meets the idle load's, from the model's tables (`make model` at commit b66a3f9, block simulations with the extracted core):
 
 ![Reservoir against power](datasheet/reservoir.png)
 
 ## Whole circuit
 
-The `system` bench at tt in the sign-off run at commit cf37ebf: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
+The `system` bench at tt in the sign-off run at commit 1b4183e: -10 dBm from the started state (reservoir at 0 V, 10 pF storage at 2.9 V), through the first burst, extracted core.
 
 ![Burst at tt](datasheet/burst_tt.png)
 
 ## System timing from the model
 
-From `make model` at commit 91871b0, with the 100 nF storage, each corner's tables from that corner's block simulations. The first burst is counted from an empty storage with the field switched on at time zero, and the period is the time between the first two closings. The core's table comes from a VRECT staircase with each level held 0.45 us. At ss_cold and -14 dBm that read within 2% of a level held for 8 us, but at -18 dBm the core's stage nodes were still settling after 8 us, so the model's figures below -14 dBm are less certain.
+From `make model` at commit b66a3f9, with the 100 nF storage, each corner's tables from that corner's block simulations. The first burst is counted from an empty storage with the field switched on at time zero, and the period is the time between the first two closings. The core's table comes from a VRECT staircase with each level held 0.45 us. At ss_cold and -14 dBm that read within 2% of a level held for 8 us, but at -18 dBm the core's stage nodes were still settling after 8 us, so the model's figures below -14 dBm are less certain.
 
 | Corner | Power (dBm) | First burst (ms) | Burst period (ms) |
 |---|---|---|---|
-| tt | -14 | 350.3 | 180.9 |
-| tt | -13 | 255.8 | 139.5 |
-| tt | -12 | 203.9 | 113.6 |
-| tt | -11 | 167.2 | 97.49 |
-| tt | -10 | 141.6 | 86.67 |
-| tt | -9 | 116.5 | 76.46 |
-| tt | -8 | 99.65 | 70.47 |
-| tt | -7 | 87.68 | 67.15 |
-| tt | -6 | 80.13 | 65.98 |
-| tt | -5 | 74.64 | 65.72 |
+| tt | -14 | 350.3 | 181.9 |
+| tt | -13 | 256.4 | 140.2 |
+| tt | -12 | 204.8 | 114.5 |
+| tt | -11 | 168.1 | 98.34 |
+| tt | -10 | 142.4 | 87.45 |
+| tt | -9 | 117 | 76.9 |
+| tt | -8 | 99.76 | 70.6 |
+| tt | -7 | 87.64 | 67.14 |
+| tt | -6 | 80.17 | 65.92 |
+| tt | -5 | 74.83 | 65.63 |
 | ss_cold | -14 | none in 1 s | none in 1 s |
 | ss_cold | -13 | none in 1 s | none in 1 s |
 | ss_cold | -12 | none in 1 s | none in 1 s |
-| ss_cold | -11 | 253.2 | 179.2 |
-| ss_cold | -10 | 180.3 | 123.6 |
-| ss_cold | -9 | 136.4 | 96.07 |
-| ss_cold | -8 | 113.1 | 83.98 |
-| ss_cold | -7 | 97.47 | 77.53 |
-| ss_cold | -6 | 87.34 | 74.77 |
-| ss_cold | -5 | 81.83 | 74.78 |
-| ss_hot | -14 | 539.2 | 287.9 |
-| ss_hot | -13 | 367.1 | 190.7 |
-| ss_hot | -12 | 263.9 | 151.2 |
-| ss_hot | -11 | 204 | 122 |
-| ss_hot | -10 | 169.3 | 105 |
-| ss_hot | -9 | 135.4 | 90.18 |
-| ss_hot | -8 | 113.3 | 81.25 |
-| ss_hot | -7 | 98.82 | 76.27 |
-| ss_hot | -6 | 88.74 | 73.48 |
-| ss_hot | -5 | 81.64 | 72.27 |
-| ff_hot | -14 | 925.7 | none in 1 s |
-| ff_hot | -13 | 535.1 | 271.1 |
-| ff_hot | -12 | 369 | 187.2 |
-| ff_hot | -11 | 302.5 | 150.7 |
-| ff_hot | -10 | 233.1 | 106.7 |
-| ff_hot | -9 | 173.5 | 93.9 |
-| ff_hot | -8 | 139 | 83.48 |
-| ff_hot | -7 | 120.9 | 74.45 |
-| ff_hot | -6 | 106.1 | 68.98 |
-| ff_hot | -5 | 94.66 | 64.91 |
+| ss_cold | -11 | 250.4 | 175.8 |
+| ss_cold | -10 | 179.2 | 122.1 |
+| ss_cold | -9 | 135.8 | 95.03 |
+| ss_cold | -8 | 113.1 | 83.31 |
+| ss_cold | -7 | 97.97 | 77.17 |
+| ss_cold | -6 | 88 | 74.64 |
+| ss_cold | -5 | 82.37 | 74.78 |
+| ss_hot | -14 | 538.2 | 289.3 |
+| ss_hot | -13 | 367.1 | 192.9 |
+| ss_hot | -12 | 263.1 | 151.9 |
+| ss_hot | -11 | 204.1 | 122.2 |
+| ss_hot | -10 | 169.3 | 105.1 |
+| ss_hot | -9 | 135.4 | 90.28 |
+| ss_hot | -8 | 113.4 | 81.4 |
+| ss_hot | -7 | 98.88 | 76.44 |
+| ss_hot | -6 | 88.64 | 73.6 |
+| ss_hot | -5 | 81.46 | 72.39 |
+| ff_hot | -14 | none in 1 s | none in 1 s |
+| ff_hot | -13 | 548.8 | 304.7 |
+| ff_hot | -12 | 360.5 | 196.4 |
+| ff_hot | -11 | 285.4 | 150.3 |
+| ff_hot | -10 | 215.5 | 103.7 |
+| ff_hot | -9 | 161.6 | 91.92 |
+| ff_hot | -8 | 135.5 | 81.29 |
+| ff_hot | -7 | 118.6 | 72.91 |
+| ff_hot | -6 | 104.3 | 67.74 |
+| ff_hot | -5 | 93.31 | 63.94 |
+
+The model gives no burst within 1 s at -14, -13 and -12 dBm at ss_cold and at -14 dBm at ff_hot. These are the model's figures only, and no transistor run shows the circuit failing to burst there. In the storage balance of the design records (`make balance` at commit 1e3e842, whole circuit, extracted core) the storage still gains charge 20 mV under its closing level at -14 dBm at every corner.
 
 
 ![Time to the first burst](datasheet/first_burst.png)
 
-At -14 dBm from a storage at 2.9 V (model, 100 nF):
+At -14 dBm from a storage at 2.9 V (model, 100 nF). These are the model's figures only. The transistors' net current into a storage held just under the closing level is in the storage balance of the design records (`make balance` at commit 1e3e842).
 
 | Corner | Storage at start (V) | Storage at end (V) | Run (ms) |
 |---|---|---|---|
 | tt | 2.900 | 2.930 | 5 |
 | ss_cold | 2.900 | 2.901 | 5 |
 | ss_hot | 2.900 | 2.920 | 5 |
-| ff_hot | 2.900 | 2.910 | 5 |
+| ff_hot | 2.900 | 2.905 | 5 |
 
 ## Area
 
 | Block | Area (um2) | Source |
 |---|---|---|
-| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit cf37ebf |
-| all other blocks | 37085 | estimate: the sum of their devices' own areas from the schematics, with no wiring or spacing |
+| rect_core | 9265 | drawn layout, the area figure of `signoff run signoff/rect_core.toml` at commit 1b4183e |
+| all other blocks | 37086 | estimate: the sum of their devices' own areas from the schematics, with no wiring or spacing |
 
 ![rect_core layout](rect_core_layout.png)
 
