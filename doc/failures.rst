@@ -764,6 +764,15 @@ Sensitivity probe emptied the reservoir
    about 9 pC from the reservoir in the first 170 ns and the search found -8.7 dBm at ss_cold. The probe
    now starts from the operating point with the reservoir, the core's stage nodes and the storage held.
 
+Sensitivity probe at its resolution
+   At ss_cold the search found -18.0 dBm in the fresh-clone CI run of commit 1b4183e, against -18.25 dBm
+   before. The -18.25 dBm probe's mean over its last 100 RF cycles read -0.32 mV from its start. Rerun by
+   hand from that run's deck, it read the same with the pump's old 0.35 um well pairs and +0.83 mV with
+   the first half's load of commit cb0c67f, which lacks the 0 V meter in series with the pump's VRECT pin
+   that the model's idle table reads. The circuit is the same, so the probe's mean carries about 1 mV of
+   numerical spread, and a probe within that of zero can fall either way. The row holds with 4 dB to
+   spare, and the stretch row is met at -18.0 dBm.
+
 Started state lost at the operating point
    In a fresh-clone CI run four of the five ``system`` corners stopped at once, because SWN was below
    1.0 V at t = 0. With the reservoir at 0 V the operating point failed its gmin and source stepping and
