@@ -61,8 +61,8 @@ Rows R6, R7, S1 and S2 keep the status of the schematic runs at commit 55d51cf.
        more.
      - high
      - One started state for the model and the transistors. The model carries each latency.
-     - The model's agreement goal. In the fresh-clone CI run of commit cf37ebf the model closed at
-       3.125 us against 2.843 us for the transistors at tt (9.9%, goal 15%). Met.
+     - The model's agreement goal. In the fresh-clone CI run of commit 1b4183e the model closed at
+       3.127 us against 2.845 us for the transistors at tt (9.9%, goal 15%). Met.
    * - R6
      - At the PCE point the core's input resistance falls to 1.6 to 3.7 kohm, far from the match, and only
        a third of the power reaches the core.

@@ -136,7 +136,7 @@ when the latency ends. A new crossing restarts it.
      - none
 
 At -10 dBm from the started state, the reference's ready time rather than the on-level decides when EN
-rises. In the ``system`` run at tt of the fresh-clone CI run of commit cf37ebf (extracted core, other
+rises. In the ``system`` run at tt of the fresh-clone CI run of commit 1b4183e (extracted core, other
 blocks schematic), VRECT passes the 1.12 V on-level well before the reference is ready, and EN rises at
 1.67 us with VRECT at 1.50 V.
 

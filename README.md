@@ -27,7 +27,7 @@ RFID Functionality" (doctoral thesis, Graz University of Technology, 2014), sect
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a fresh clone of commit cf37ebf with an empty HOME
+The figures below come from one run of `.ci/run` in a fresh clone of commit 1b4183e with an empty HOME
 (the fresh-clone CI run), which ran `signoff run` on both configurations. The rectifier core and its
 clamp are simulated from the extracted layout in every bench that holds them, and every other block from
 its schematic. The model's figures come from the model bench of the same run. The verdicts were
@@ -36,30 +36,30 @@ SIGNOFF PASS for rect_core and SIGNOFF OPEN for gotjoule, whose failures are all
 
 | Row | Limit | Result | Corners | Status |
 |---|---|---|---|---|
-| Sensitivity (`sensitivity`) | at most -14 dBm | -18.25 dBm | ss_cold, ss_hot | met, stretch -18 dBm met |
+| Sensitivity (`sensitivity`) | at most -14 dBm | -18.0 dBm (ss_cold), -18.25 dBm (ss_hot) | ss_cold, ss_hot | met, stretch -18 dBm met |
 | Power conversion efficiency, -10 dBm, 1.0 V (`pce`) | at least 15% | 18.16% (ss_hot) to 21.04% | all five | met |
-| Highest rectifier output at -5 dBm (`clamp`) | at most 1.8 V | 1.481 to 1.762 V (ff_cold) | all five | met |
-| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 352.9 nW | tt | met, stretch 200 nW missed |
+| Highest rectifier output at -5 dBm (`clamp`) | at most 1.8 V | 1.481 to 1.761 V (ff_cold) | all five | met |
+| Idle power at 1.1 V, pump off (`idle`) | at most 400 nW | 353.0 nW | tt | met, stretch 200 nW missed |
 | LDU1 on-level (`ldu1_levels`) | 1.0 to 1.2 V | 1.114 to 1.130 V | all five | met |
 | LDU1 on-level, 30 samples | 1.0 to 1.2 V | 15 of 30 samples give no enable by 1.25 V | tt | out of reach, three recorded attempts |
 | No enable on ramps to 0.95 V in 1 us and 100 us (`ldu1_startup`) | 0 | 0 | all five | met |
 | Enable level rising on from 0.95 V | at most 1.2 V | 1.115 to 1.134 V | all five | met |
-| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 2.990 V (ff_hot) to 3.157 V (ss_cold) | all five | met |
+| Burst closing level, -10 dBm (`system`) | 2.75 to 3.25 V | 3.001 V (ff_hot) to 3.157 V (ss_cold) | all five | met |
 | Clock stop before the first closure | 0 | 0 | all five | met |
 | Whole circuit completes a burst, tt (`system.burst_done`) | 1 | 1 | tt | met |
-| Whole circuit completes a burst | 1 | 1, reopening at 1.718 to 1.771 V | all five | met |
+| Whole circuit completes a burst | 1 | 1, reopening at 1.717 to 1.771 V | all five | met |
 | LDU2 closing level, 30 samples (`ldu2_levels`) | 2.75 to 3.25 V | 2.876 V to none, 4 of 30 outside | tt | out of reach, three recorded attempts |
 | Stop level less closing level, 30 samples | at least 0 | -9.99 (no stop) to 0.444 V, 10 of 30 outside | tt | out of reach, three recorded attempts |
 | No closure on storage ramps to 2.7 V in 1 us and 100 us (`ldu2_startup`) | 0 | 0 | all five | met |
 | Closing level rising on at 5 mV/us after 40 us at 2.7 V | at most 3.25 V | 2.921 to 3.044 V | all five | met |
-| Time to first closure from the started state, transistors | recorded | 2.843 us | tt | recorded |
-| Time to first closure from the started state, model (`model`) | recorded | 3.125 us | tt | recorded |
+| Time to first closure from the started state, transistors | recorded | 2.845 us | tt | recorded |
+| Time to first closure from the started state, model (`model`) | recorded | 3.127 us | tt | recorded |
 | Model against transistors (goal) | within 15% | 9.9% | tt | met |
 | Closing level in the model | 2.75 to 3.25 V | 3.115 V | tt | met |
 
 The project's own rows, which the design review and the corner work added, are all in
-`signoff/gotjoule.toml`. Met at all five corners: the thin-oxide pump stress (1.778 to 1.826 V against
-1.95 V), the clamp loop's overshoot after a 10 uA load step (7.7 to 21.3 mV against 100 mV) and its
+`signoff/gotjoule.toml`. Met at all five corners: the thin-oxide pump stress (1.777 to 1.836 V against
+1.95 V), the clamp loop's overshoot after a 10 uA load step (7.7 to 21.4 mV against 100 mV) and its
 ripple (4.0 to 5.9 mV against 20 mV), no enable on a 10 us first rise, LDU2's quasi-static closing
 (2.948 to 3.023 V) and stop, LDU2's clock-stop level (3.250 to 3.332 V, at most 3.6 V) and its margin over
 the closing level (0.300 to 0.312 V), the opening level (1.740 to 1.763 V), readiness, no closure after a
@@ -70,12 +70,12 @@ on and 0.08 to 0.14 V off from the slow levels, against 0.1 V), its first enable
 its ready time (0.93 to 1.81 us against 1 us), LDU2's currents (149 to 387 nA open, 462 to 1185 nA
 closed, peaks up to 7.3 uA), its fast closing at ss_cold (3.281 V), its closing from an empty storage at
 ss_cold and ss_hot (3.415 and 3.267 V), and its mismatch rows. The enable level in the whole circuit
-(1.411 to 1.507 V) is 0.28 to 0.39 V above the slow on-level at the same corner, against a goal of
+(1.408 to 1.506 V) is 0.28 to 0.39 V above the slow on-level at the same corner, against a goal of
 0.1 V.
 
 The whole circuit at tt, from the `system` run of the fresh-clone CI run: the reservoir charges at
 -10 dBm, LDU1 enables the pump at 1.67 us and 1.50 V, the storage rises from 2.9 V and the switch closes
-at 2.84 us and 3.08 V into the MCU load, then reopens at 1.746 V.
+at 2.85 us and 3.08 V into the MCU load, then reopens at 1.747 V.
 
 ![Whole circuit at tt, -10 dBm](doc/datasheet/burst_tt.png)
 
@@ -99,18 +99,25 @@ carries their latencies (the LDU1 reference's ready time, the comparator delays,
 LDU2's delays). The `model` bench (`python3 -m harvest.characterise -j 4`) builds every table at the
 corner from block simulations with the extracted core, writes them as `gotjoule_params.svh` into its run
 folder, compiles the model and `model/tb_gotjoule.sv` with Icarus, runs the self-checks and then the
-started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.125 us and 3.115 V,
-against 2.843 us and 3.081 V for the transistors (9.9%). Its simulations took 222 CPU seconds and
-135 s of wall time at four decks at once, against 810 s for `system` at tt, so 27%. The planted ladder
+started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.127 us and 3.115 V,
+against 2.845 us and 3.081 V for the transistors (9.9%). Its simulations took 315 CPU seconds and
+172 s of wall time at four decks at once, against 976 s of wall time for the one-thread `system` run at
+tt, so about a third. The planted ladder
 fault (the close comparator on the stop tap) moved the model's closing level to 3.327 V in a copy of
 commit ea105bd and was caught by model_close in the CI run.
 
 `make model` runs that bench at tt, ss_cold, ss_hot and ff_hot and then the long model runs with the
 product's 100 nF storage: the time from an empty storage to the first burst and the burst period
-against power, and a -14 dBm run from 2.9 V. At commit 91871b0 every corner ran, the storage rose from
-2.9 V at -14 dBm at all four, and the first burst from an empty storage came after 350 ms at tt and
--14 dBm, 539 ms at ss_hot, 926 ms at ff_hot and, at ss_cold, only from -11 dBm (253 ms). The results
-are in `doc/datasheet.md` and the design records.
+against power, and a -14 dBm run from 2.9 V. While the clock rests, the model's storage feeds the
+reservoir through the pump, by the rest current that the bench reads from DC sweeps of the stopped VCO
+and pump (156 nA from 2.9 V into VRECT at 0.8 V at ff_hot). At commit b66a3f9 every corner ran, and the
+storage rose from 2.9 V at -14 dBm at all four, to 2.930 V at tt and 2.905 V at ff_hot after 5 ms. The
+first burst from an empty storage came after 350 ms at tt and 538 ms at ss_hot at -14 dBm. In the model
+at ff_hot the storage reached 2.80 V after 1 s at -14 dBm, so the first burst within 1 s came only from
+-13 dBm (549 ms), and in the model at ss_cold only from -11 dBm (250 ms). No transistor run shows the
+circuit failing to burst at those powers, and the storage balance record has the storage still gaining
+charge just under the closing level at -14 dBm at every corner. The results are in `doc/datasheet.md`
+and the design records.
 
 ## Drawn core
 
@@ -134,30 +141,26 @@ an ngspice run, where eight runs share eight cores.
 
 | Bench | What it runs | Main figures | Run time at tt |
 |---|---|---|---|
-| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening, 32 points per RF period | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 13.5 min (16.9 min at ss_cold) |
-| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power from -22 to -14 dBm to 0.25 dB, seven probes of 1500 RF cycles | p_min_dbm | 16.4 min at ss_hot |
-| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 22 s |
-| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step, 32 points per RF period | v_rect_max, overshoot_mv, ripple_mv | 5.4 min |
-| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 44 s |
-| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down; a mismatch sample ends once EN sets on the slow rise | v_on, v_off, fast and first-enable errors | 79 s |
-| `ldu1_startup` | VRECT ramps to 0.95 V in 1 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable, ready_us | 60 s |
-| `ldu1_ramp10` | VRECT ramps to 0.95 V in 10 us and holds | enables_10us | 8 s |
-| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us, with 10 ns steps through each fast fall | closing, opening and stop levels of each, currents, ready | 25 s |
-| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 75 s |
-| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 7 s |
-| `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.3 min (222 CPU s) |
+| `system` | whole circuit at -10 dBm from the started state, through the first closure and reopening, 32 points per RF period | v_close, v_open, v_enable, stops_before_close, burst_done, t_close_us | 16.3 min (19.5 min at ss_cold) |
+| `sensitivity` | `python3 -m harvest.sensitivity`: bisection over the source power from -22 to -14 dBm to 0.25 dB, seven probes of 1500 RF cycles | p_min_dbm | 22.1 min at ss_hot |
+| `pce` | rect_core with VRECT held at 1.0 V, -10 dBm | pce_pct, transfer_pct | 33 s |
+| `clamp` | rect_core, reservoir and the first half's load at -5 dBm, with a 10 uA load step, 32 points per RF period | v_rect_max, overshoot_mv, ripple_mv | 6.9 min (7.2 min at ss_cold) |
+| `idle` | VRECT at 1.1 V, EN cut at the VCO, latch reset and then set | p_idle_nw | 67 s |
+| `ldu1_levels` | VRECT ramps slowly, then 1 V/us up after a dip and 0.3 V/us down; a mismatch sample ends once EN sets on the slow rise | v_on, v_off, fast and first-enable errors | 129 s |
+| `ldu1_startup` | VRECT ramps to 0.95 V in 1 and 100 us, holds, then rises to 1.2 V | enables_1us, enables_100us, v_enable, ready_us | 82 s |
+| `ldu1_ramp10` | VRECT ramps to 0.95 V in 10 us and holds | enables_10us | 9 s |
+| `ldu2_levels` | VSTORE from 0 V, a dip, a climb from 2.2 V, slow ramps and two bursts at +0.3 and -1 V/us, with 10 ns steps through each fast fall | closing, opening and stop levels of each, currents, ready | 35 s |
+| `ldu2_startup` | VSTORE ramps to 2.7 V in 1 us and 100 us, then to 3.25 V, and quasi-statically to 3.4 V | closes_1us, closes_100us, v_close, v_close_static | 93 s |
+| `pump_stress` | VCO and pump at VRECT 1.75 V with STOP released | v_stress_max | 9 s |
+| `model` | `python3 -m harvest.characterise -j 4`: block tables at the corner, then the model in Icarus | t_close_us, v_close, the levels and latencies | 2.9 min (315 CPU s) |
 
-The fresh-clone CI run took 28.3 minutes of wall time on 8 cores (1700 s), against the 30 minutes it
-aims at. Three recorded whole-circuit runs of the design records were left running beside it at the
-lowest scheduling priority, which took a few minutes of CPU between them. The whole-circuit runs
-started 8.5 minutes in, after the rows ahead of them, and the last ended at 26.2 minutes; the two
-planted faults of gotjoule then took 2.1 minutes. A second fresh-clone run, of commit bee15ed (which
-changes only documents and the wording of pending reasons), ran alone and took 25.2 minutes (1513 s),
-with the same figures and verdicts; its slowest runs were `sensitivity` at 15.9 minutes, `system` at
-14.7, `clamp` at 5.2 and `model` at 2.0 (203 CPU s). Earlier fresh-clone runs took 25.9 minutes (commit
-8cf664b) and 26.5 minutes (commit 58ada77), before the model bench read its core table on held steps
-and its lowest pump row for longer. Every bench's time-out is at least four times its run time in that
-run (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30). The whole-circuit and clamp
+The fresh-clone CI run took 35.1 minutes of wall time on 8 cores (2105 s), against the 30 minutes it
+aims at, because `make model` and the PCE sweep of the design records ran beside it for its first 20
+minutes and took up to seven cores between them. Its run times above are therefore longer than those
+of a run alone: the fresh-clone run of commit bee15ed, which ran alone, took 25.2 minutes (1513 s),
+with `sensitivity` at 15.9 minutes, `system` at 14.7, `clamp` at 5.2 and `model` at 2.0. Every bench's
+time-out is at least four times its run time in the slower run of commit 1b4183e (`system` and
+`sensitivity` 120 minutes, `clamp` 40, the rest 30). The whole-circuit and clamp
 benches step at 32 points per RF period, which at tt gave the same figures within 1.3 mV and 0.2% as 40
 points (design records), the sensitivity search starts from a bracket whose top is the specification's
 -14 dBm, and a mismatch sample of `ldu1_levels` ends once its slow on-level is read.
