@@ -102,9 +102,8 @@ folder, compiles the model and `model/tb_gotjoule.sv` with Icarus, runs the self
 started state of `system`. In the fresh-clone CI run at tt it closed the switch at 3.127 us and 3.115 V,
 against 2.845 us and 3.081 V for the transistors (9.9%). Its simulations took 315 CPU seconds and
 172 s of wall time at four decks at once, against 976 s of wall time for the one-thread `system` run at
-tt, so about a third. The planted ladder
-fault (the close comparator on the stop tap) moved the model's closing level to 3.327 V in a copy of
-commit ea105bd and was caught by model_close in the CI run.
+tt, so about a third. The planted ladder fault (the close comparator on the stop tap) moved the model's
+closing level to 3.327 V in a copy of commit ea105bd and was caught by model_close in the CI run.
 
 `make model` runs that bench at tt, ss_cold, ss_hot and ff_hot and then the long model runs with the
 product's 100 nF storage: the time from an empty storage to the first burst and the burst period
@@ -158,9 +157,14 @@ The fresh-clone CI run took 35.1 minutes of wall time on 8 cores (2105 s), again
 aims at, because `make model` and the PCE sweep of the design records ran beside it for its first 20
 minutes and took up to seven cores between them. Its run times above are therefore longer than those
 of a run alone: the fresh-clone run of commit bee15ed, which ran alone, took 25.2 minutes (1513 s),
-with `sensitivity` at 15.9 minutes, `system` at 14.7, `clamp` at 5.2 and `model` at 2.0. Every bench's
-time-out is at least four times its run time in the slower run of commit 1b4183e (`system` and
-`sensitivity` 120 minutes, `clamp` 40, the rest 30). The whole-circuit and clamp
+with `sensitivity` at 15.9 minutes, `system` at 14.7, `clamp` at 5.2 and `model` at 2.0. A last
+fresh-clone run, of commit 38c2047 (documents only after 1b4183e), ran alone and took 30.7 minutes
+(1839 s), 39 s over the aim, with the same figures and verdicts. The sign-off tool starts the rows in
+the locked file's order, so the whole-circuit runs started 9 to 10 minutes in, and the slowest of them
+(ss_cold) took 18.2 minutes. Its benches ran about a fifth slower than those of the run of commit
+bee15ed: `sensitivity` 19.1 minutes, `system` 14.9 at tt and 18.2 at ss_cold, `clamp` 5.8 and `model`
+2.6 (262 CPU s). Every bench's time-out is at least four times its run time in the slower run of commit
+1b4183e (`system` and `sensitivity` 120 minutes, `clamp` 40, the rest 30). The whole-circuit and clamp
 benches step at 32 points per RF period, which at tt gave the same figures within 1.3 mV and 0.2% as 40
 points (design records), the sensitivity search starts from a bracket whose top is the specification's
 -14 dBm, and a mismatch sample of `ldu1_levels` ends once its slow on-level is read.
