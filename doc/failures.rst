@@ -340,7 +340,7 @@ Resting pump drained the storage at ff_hot
    diodes. The pump's output from VRECT 1.0 V into 2.95 V moved by -1% at tt and ss_cold and +2% at
    ff_hot (trial deck of the VCO and pump), and ``storage_balance_ff_hot`` read +50.6 nA (commit
    1e3e842). Narrower diodes were not taken. A 2 um diode still leaks 115 nA against 149 nA at 4 um,
-   and the pump's output at tt fell by 7% in the same trial.
+   and the pump's output at tt fell by 7% in a trial deck of the VCO and pump with 2 um diodes.
 
 LDU2 and output switch
 ----------------------
